@@ -16,10 +16,12 @@ if {[magic::tech name] ne "sky130A"} {
 }
 
 # Set up Magic for scripted drawing
+# File locks are off, because parallel builds read the same leaves.
 magic::drc off
 magic::units internal
 magic::snap internal
 catch {magic::crashbackups stop}
+catch {magic::locking disable}
 
 # Convert between microns and Magic internal units (5 nm)
 proc tiler::um {value} {
