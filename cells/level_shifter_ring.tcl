@@ -1,6 +1,6 @@
 # Level shifter test cell in its rings
 tiler::begin level_shifter_ring
-set pair [tiler::pair level_shifter_n level_shifter_p 0 0]
+set pair [tiler::pair level_shifter_n level_shifter_p 0 0 VSS VBOOST]
 
 # Label the inputs and the output on the lower half, and the supplies on the rings
 set lower [dict get $pair lower]

@@ -1,30 +1,56 @@
 # Split logic leaves and their rings
 
-# Place the two halves of a logic leaf, each in its own ring, and join their shared nets
+namespace eval tiler {
+    # Least spacing of metal2 crossings, centre to centre, in um
+    variable crossing_pitch 0.48
+}
+
+# Place the two halves of a logic leaf, each in its own ring, and join their nets
 # The n half sits in a p-tap ring at x y, and the p half above it in an n-tap
-# ring that abuts the first. Ports that both halves carry cross between them
+# ring that abuts the first. Each half has a supply rail along its lower edge,
+# which is tied to its ring. Ports that both halves carry cross between them
 # in straight metal2, so each such port must have the same x in both halves.
-# Each half's supply rail, along its lower edge, is tied to its ring.
-proc tiler::pair {nleaf pleaf x y} {
+# A port named after the other half's rail (the gate of a device held on)
+# drops straight onto that rail.
+proc tiler::pair {nleaf pleaf x y nrail prail} {
+    variable crossing_pitch
     set band [tiler::height guard_ptap]
+    tiler::leafport $nleaf $nrail
+    tiler::leafport $pleaf $prail
+
+    # Sort the crossings: shared nets, then ties to the other rail
     set shared {}
     foreach port [tiler::portnames $nleaf] {
-        if {$port in [tiler::portnames $pleaf]} {
+        if {$port ni [list $nrail $prail] && $port in [tiler::portnames $pleaf]} {
             lappend shared $port
         }
     }
+    set up [expr {$prail in [tiler::portnames $nleaf]}]
+    set down [expr {$nrail in [tiler::portnames $pleaf]}]
     if {[llength $shared] == 0} {
-        error "tiler: $nleaf and $pleaf share no port"
+        error "tiler: $nleaf and $pleaf share no net"
     }
-    set nsupply [tiler::rail_port $nleaf $shared]
-    set psupply [tiler::rail_port $pleaf $shared]
 
-    # Check that every shared port lines up before anything is placed
+    # Check that every crossing lines up and keeps clear of the others before anything is placed
+    set columns {}
     foreach port $shared {
         lassign [tiler::centre [tiler::leafport $nleaf $port]] nx
         lassign [tiler::centre [tiler::leafport $pleaf $port]] px
         if {$nx != $px} {
             error "tiler: port $port is at x [tiler::to_um $nx] um in $nleaf and [tiler::to_um $px] um in $pleaf"
+        }
+        lappend columns [list $port $nx]
+    }
+    if {$up} {
+        lappend columns [list $prail [lindex [tiler::centre [tiler::leafport $nleaf $prail]] 0]]
+    }
+    if {$down} {
+        lappend columns [list $nrail [lindex [tiler::centre [tiler::leafport $pleaf $nrail]] 0]]
+    }
+    set columns [lsort -integer -index 1 $columns]
+    foreach left [lrange $columns 0 end-1] right [lrange $columns 1 end] {
+        if {[lindex $right 1] - [lindex $left 1] < [tiler::um $crossing_pitch]} {
+            error "tiler: crossings [lindex $left 0] and [lindex $right 0] are closer than $crossing_pitch um"
         }
     }
 
@@ -33,30 +59,30 @@ proc tiler::pair {nleaf pleaf x y} {
     set nring [tiler::group_ring ptap [list $lower]]
     set upper [tiler::place $pleaf $x [expr {[lindex [dict get $nring outer] 3] + $band}]]
     set pring [tiler::group_ring ntap [list $upper]]
-    tiler::tie [list $lower] $nsupply $nring
-    tiler::tie [list $upper] $psupply $pring
+    tiler::tie [list $lower] $nrail $nring
+    tiler::tie [list $upper] $prail $pring
 
-    # Join the shared nets
+    # Join the shared nets, and drop the ties onto the rails
+    set links {}
     foreach port $shared {
-        lassign [tiler::centre [tiler::pin $lower $port]] px low
-        lassign [tiler::centre [tiler::pin $upper $port]] px high
+        lappend links [tiler::centre [tiler::pin $lower $port]] [tiler::centre [tiler::pin $upper $port]]
+    }
+    if {$up} {
+        lassign [tiler::centre [tiler::pin $lower $prail]] px low
+        lassign [tiler::centre [tiler::pin $upper $prail]] unused high
+        lappend links [list $px $low] [list $px $high]
+    }
+    if {$down} {
+        lassign [tiler::centre [tiler::pin $upper $nrail]] px high
+        lassign [tiler::centre [tiler::pin $lower $nrail]] unused low
+        lappend links [list $px $low] [list $px $high]
+    }
+    foreach {from to} $links {
+        lassign $from px low
+        lassign $to unused high
         tiler::via metal1 $px $low
         tiler::via metal1 $px $high
         tiler::strap metal2 [list $px $low $px $high]
     }
     return [dict create lower $lower upper $upper nring $nring pring $pring shared $shared]
-}
-
-# The one port of a half that is not shared: its supply rail
-proc tiler::rail_port {leaf shared} {
-    set own {}
-    foreach port [tiler::portnames $leaf] {
-        if {$port ni $shared} {
-            lappend own $port
-        }
-    }
-    if {[llength $own] != 1} {
-        error "tiler: $leaf needs exactly one port of its own for its rail, not \"$own\""
-    }
-    return [lindex $own 0]
 }
