@@ -1,5 +1,5 @@
 * pfet_01v8_lvt finger width and length against on-resistance and off leakage
-.include models.inc
+.include ../models.inc
 .param lp=1 wf=0.42
 
 * Turn one finger on with its gate 1.0 V below VBB, and hold a second off with 0.5 V across it
