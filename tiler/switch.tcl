@@ -216,3 +216,21 @@ proc tiler::tg_cell {nfingers pfingers} {
 
     tiler::switch_labels $ncolumn [lindex [dict get $ncolumn drivers] 0] $nring $pring
 }
+
+# Build the stopped-clock sink: switch_p fingers held off in an n-tap ring, gate, source and well on one net
+# The ring, the gate rail in li and the source rail in metal1 are all that net,
+# so each is bridged straight down to the ring's lower side.
+proc tiler::replica_cell {fingers} {
+    set leaf [tiler::finger_leaf p]
+    set row [tiler::row $leaf $fingers 0 0]
+    set ring [tiler::group_ring ntap $row]
+    tiler::tie $row S $ring
+
+    lassign [tiler::extent $row] x1 y1 x2 y2
+    set inner [lindex [dict get $ring inner] 1]
+    tiler::rect li $x1 [expr {$inner - [tiler::um 0.20]}] $x2 [lindex [tiler::pin [lindex $row 0] G] 2]
+
+    tiler::label VOUT metal1 [lindex [dict get $ring met1] 2]
+    tiler::label VSS metal1 [lrange [tiler::pin [lindex $row 0] D] 1 4]
+    return [dict create row $row ring $ring]
+}
