@@ -2,8 +2,17 @@
 # Run one study deck at one corner and temperature
 set -e
 deck=$1 corner=$2 temp=$3
+: "${PDK_ROOT:?PDK_ROOT is not set}"
 work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+
+# Write the corner's models beside a copy of the deck
 printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s\n.temp %s\n' "$PDK_ROOT" "$corner" "$temp" > "$work/models.inc"
 cp "$(dirname "$0")/$deck" "$work/"
-cd "$work" && ngspice -b "$deck" 2>&1 | grep '^l = '
-rm -rf "$work"
+
+# Print the figure lines and any error, and keep ngspice's status
+cd "$work"
+status=0
+OMP_NUM_THREADS=1 ngspice -b "$deck" > run.log 2>&1 || status=$?
+grep -E '^[a-z][a-z0-9_]* = |^(Error|ERROR|Fatal)|[Ff]ailed' run.log || true
+exit $status
