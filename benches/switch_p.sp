@@ -16,6 +16,9 @@ let ron_kohm = 1m/abs(i(vb))/1k
 print ron_kohm
 
 * Turn it off and pull the drain to mid-rail
+* Drop gmin first, because its default of 1 pS across every junction sets the
+* floor of both leakage figures at ss -40 C.
+option gmin=1e-18
 alter vin dc = 0
 alter vb dc = 0.5
 op
@@ -23,9 +26,6 @@ let leak_na = abs(i(vb))/1n
 print leak_na
 
 * Pull the drain to 0 V, with 1.0 V across
-* Drop gmin first, because its default of 1 pS across every junction sets the
-* floor of the figure at ss -40 C.
-option gmin=1e-18
 alter vb dc = 0
 op
 let leak_1v0_na = abs(i(vb))/1n
