@@ -97,3 +97,37 @@ proc draw::gate_pin {name x0} {
 proc draw::drain_pin {name x0} {
     draw::pin $name metal1 [expr {$x0 + 0.73}] 1.44 [expr {$x0 + 0.96}] 1.70
 }
+
+# Draw one device of L 0.25 um and a width of 0.42 um or more in the column at x0
+# The diffusion grows upward from draw::device's, with one more contact for
+# every further 0.42 um, and the gate pad and its contact move up with it.
+# Returns that rise, which the caller adds to every height above the diffusion.
+proc draw::tall_device {kind x0 width} {
+    lassign [draw::layers $kind] diff gate contact
+    if {$width < 0.42} {
+        error "draw: a tall device is 0.42 um wide or more, not $width"
+    }
+    set rise [expr {$width - 0.42}]
+    set top [expr {0.34 + $width}]
+    draw::rect $diff [expr {$x0 + 0.19}] 0.34 [expr {$x0 + 0.97}] $top
+    draw::rect $gate [expr {$x0 + 0.455}] 0.34 [expr {$x0 + 0.705}] $top
+
+    # Run the gate up to its pad
+    draw::rect poly [expr {$x0 + 0.455}] 0.21 [expr {$x0 + 0.705}] 0.34
+    draw::rect poly [expr {$x0 + 0.455}] $top [expr {$x0 + 0.705}] [expr {0.95 + $rise}]
+    draw::rect poly [expr {$x0 + 0.12}] [expr {0.95 + $rise}] [expr {$x0 + 0.705}] [expr {1.22 + $rise}]
+    draw::rect polycont [expr {$x0 + 0.20}] [expr {1.00 + $rise}] [expr {$x0 + 0.37}] [expr {1.17 + $rise}]
+    draw::rect li [expr {$x0 + 0.20}] [expr {0.92 + $rise}] [expr {$x0 + 0.37}] [expr {1.25 + $rise}]
+
+    # Contact source and drain at a 0.42 um pitch
+    set contacts [expr {int(($rise + 1e-6) / 0.42) + 1}]
+    set last [expr {0.465 + ($contacts - 1) * 0.42}]
+    foreach x {0.23 0.76} {
+        for {set i 0} {$i < $contacts} {incr i} {
+            set y [expr {0.465 + $i * 0.42}]
+            draw::rect $contact [expr {$x0 + $x}] $y [expr {$x0 + $x + 0.17}] [expr {$y + 0.17}]
+        }
+        draw::rect li [expr {$x0 + $x}] 0.385 [expr {$x0 + $x + 0.17}] [expr {$last + 0.25}]
+    }
+    return $rise
+}
