@@ -12,21 +12,30 @@ namespace eval tiler {
 # in straight metal2, so each such port must have the same x in both halves.
 # A port named after the other half's rail (the gate of a device held on)
 # drops straight onto that rail.
-proc tiler::pair {nleaf pleaf x y nrail prail} {
+# An empty rail name leaves that half's ring untied, for a half whose devices
+# sit on another net. With a count above one, each half is a row of that many
+# copies, and every copy crosses to the copy above it.
+proc tiler::pair {nleaf pleaf x y nrail prail {count 1}} {
     variable crossing_pitch
     set band [tiler::height guard_ptap]
-    tiler::leafport $nleaf $nrail
-    tiler::leafport $pleaf $prail
+    tiler::check_count $count "a pair needs a count"
+    set rails {}
+    foreach leaf [list $nleaf $pleaf] rail [list $nrail $prail] {
+        if {$rail ne ""} {
+            tiler::leafport $leaf $rail
+            lappend rails $rail
+        }
+    }
 
     # Sort the crossings: shared nets, then ties to the other rail
     set shared {}
     foreach port [tiler::portnames $nleaf] {
-        if {$port ni [list $nrail $prail] && $port in [tiler::portnames $pleaf]} {
+        if {$port ni $rails && $port in [tiler::portnames $pleaf]} {
             lappend shared $port
         }
     }
-    set up [expr {$prail in [tiler::portnames $nleaf]}]
-    set down [expr {$nrail in [tiler::portnames $pleaf]}]
+    set up [expr {$prail ne "" && $prail in [tiler::portnames $nleaf]}]
+    set down [expr {$nrail ne "" && $nrail in [tiler::portnames $pleaf]}]
     if {[llength $shared] == 0} {
         error "tiler: $nleaf and $pleaf share no net"
     }
@@ -47,35 +56,48 @@ proc tiler::pair {nleaf pleaf x y nrail prail} {
     if {$down} {
         lappend columns [list $nrail [lindex [tiler::centre [tiler::leafport $pleaf $nrail]] 0]]
     }
-    set columns [lsort -integer -index 1 $columns]
-    foreach left [lrange $columns 0 end-1] right [lrange $columns 1 end] {
+    set step [tiler::width $nleaf]
+    set all {}
+    for {set i 0} {$i < $count} {incr i} {
+        foreach column $columns {
+            lappend all [list [lindex $column 0] [expr {[lindex $column 1] + $i * $step}]]
+        }
+    }
+    set all [lsort -integer -index 1 $all]
+    foreach left [lrange $all 0 end-1] right [lrange $all 1 end] {
         if {[lindex $right 1] - [lindex $left 1] < [tiler::um $crossing_pitch]} {
             error "tiler: crossings [lindex $left 0] and [lindex $right 0] are closer than $crossing_pitch um"
         }
     }
 
     # Place each half in its ring
-    set lower [tiler::place $nleaf $x $y]
-    set nring [tiler::group_ring ptap [list $lower]]
-    set upper [tiler::place $pleaf $x [expr {[lindex [dict get $nring outer] 3] + $band}]]
-    set pring [tiler::group_ring ntap [list $upper]]
-    tiler::tie [list $lower] $nrail $nring
-    tiler::tie [list $upper] $prail $pring
+    set lowers [tiler::row $nleaf $count $x $y]
+    set nring [tiler::group_ring ptap $lowers]
+    set uppers [tiler::row $pleaf $count $x [expr {[lindex [dict get $nring outer] 3] + $band}]]
+    set pring [tiler::group_ring ntap $uppers]
+    if {$nrail ne ""} {
+        tiler::tie $lowers $nrail $nring
+    }
+    if {$prail ne ""} {
+        tiler::tie $uppers $prail $pring
+    }
 
     # Join the shared nets, and drop the ties onto the rails
     set links {}
-    foreach port $shared {
-        lappend links [tiler::centre [tiler::pin $lower $port]] [tiler::centre [tiler::pin $upper $port]]
-    }
-    if {$up} {
-        lassign [tiler::centre [tiler::pin $lower $prail]] px low
-        lassign [tiler::centre [tiler::pin $upper $prail]] unused high
-        lappend links [list $px $low] [list $px $high]
-    }
-    if {$down} {
-        lassign [tiler::centre [tiler::pin $upper $nrail]] px high
-        lassign [tiler::centre [tiler::pin $lower $nrail]] unused low
-        lappend links [list $px $low] [list $px $high]
+    foreach lower $lowers upper $uppers {
+        foreach port $shared {
+            lappend links [tiler::centre [tiler::pin $lower $port]] [tiler::centre [tiler::pin $upper $port]]
+        }
+        if {$up} {
+            lassign [tiler::centre [tiler::pin $lower $prail]] px low
+            lassign [tiler::centre [tiler::pin $upper $prail]] unused high
+            lappend links [list $px $low] [list $px $high]
+        }
+        if {$down} {
+            lassign [tiler::centre [tiler::pin $upper $nrail]] px high
+            lassign [tiler::centre [tiler::pin $lower $nrail]] unused low
+            lappend links [list $px $low] [list $px $high]
+        }
     }
     foreach {from to} $links {
         lassign $from px low
@@ -84,5 +106,6 @@ proc tiler::pair {nleaf pleaf x y nrail prail} {
         tiler::via metal1 $px $high
         tiler::strap metal2 [list $px $low $px $high]
     }
-    return [dict create lower $lower upper $upper nring $nring pring $pring shared $shared]
+    return [dict create lower [lindex $lowers 0] upper [lindex $uppers 0] lowers $lowers uppers $uppers \
+        nring $nring pring $pring shared $shared]
 }
