@@ -1,10 +1,15 @@
 # Straps and vias
 
 namespace eval tiler {
-    variable strap_width [dict create li 34 metal1 46 metal2 52 metal3 60]
+    variable strap_width [dict create li 34 metal1 46 metal2 52 metal3 60 metal4 60 metal5 320]
+
+    # Metal layers from the bottom up, each joined to the next by a via
+    variable metals {li metal1 metal2 metal3 metal4 metal5}
 }
 
-# Stack a via centred on a point, from li, metal1 or metal2 up one layer
+# Stack a via centred on a point, from li or any metal below metal5 up one layer
+# The pads of via2 and via3 fall short of the least metal3 and metal4 areas,
+# so a lone via there must meet a strap on those layers.
 proc tiler::via {lower x y} {
     switch -- $lower {
         li {
@@ -22,9 +27,37 @@ proc tiler::via {lower x y} {
             tiler::rect metal2 [expr {$x - 37}] [expr {$y - 28}] [expr {$x + 37}] [expr {$y + 28}]
             tiler::rect metal3 [expr {$x - 33}] [expr {$y - 33}] [expr {$x + 33}] [expr {$y + 33}]
         }
+        metal3 {
+            tiler::rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+            tiler::rect metal3 [expr {$x - 38}] [expr {$y - 32}] [expr {$x + 38}] [expr {$y + 32}]
+            tiler::rect metal4 [expr {$x - 33}] [expr {$y - 33}] [expr {$x + 33}] [expr {$y + 33}]
+        }
+        metal4 {
+            tiler::rect via4 [expr {$x - 118}] [expr {$y - 118}] [expr {$x + 118}] [expr {$y + 118}]
+            tiler::rect metal5 [expr {$x - 160}] [expr {$y - 160}] [expr {$x + 160}] [expr {$y + 160}]
+        }
         default {
             error "tiler: no via from $lower"
         }
+    }
+}
+
+# Stack vias centred on a point from one layer up to a higher one
+# A metal3 in the middle of the column gets a 0.5 um square, because the pads
+# of via2 and via3 alone fall short of its least area (met3.6).
+proc tiler::stack {lower upper x y} {
+    variable metals
+    set first [lsearch -exact $metals $lower]
+    set last [lsearch -exact $metals $upper]
+    if {$first < 0 || $last < 0 || $last <= $first} {
+        error "tiler: no via stack from $lower up to $upper"
+    }
+    foreach layer [lrange $metals $first [expr {$last - 1}]] {
+        tiler::via $layer $x $y
+    }
+    set middle [lsearch -exact $metals metal3]
+    if {$first < $middle && $last > $middle} {
+        tiler::rect metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
     }
 }
 
