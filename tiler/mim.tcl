@@ -180,10 +180,10 @@ proc tiler::mim_ring {plan} {
     return $ring
 }
 
-# Build a whole array: rows, straps, dummy ring and port labels
+# Build a whole array without labels: rows, straps and dummy ring
 # nets holds one {top bottom} pair for every row, or one pair for all of them.
 # Rows in unstrapped (0 is the bottom row) stay off their straps.
-proc tiler::mim_array {unit dummy columns rows x y {nets {{TOP BOT}}} {unstrapped {}}} {
+proc tiler::mim_build {unit dummy columns rows x y {nets {{TOP BOT}}} {unstrapped {}}} {
     variable top
     if {$top eq ""} {
         error "tiler: no cell open, call tiler::begin first"
@@ -197,14 +197,17 @@ proc tiler::mim_array {unit dummy columns rows x y {nets {{TOP BOT}}} {unstrappe
     set placed [tiler::mim_rows $plan]
     set spines [tiler::mim_straps $plan $placed $nets $unstrapped]
     set ring [tiler::mim_ring $plan]
+    return [dict create rows $placed ring $ring spines $spines box [dict get $plan box]]
+}
 
-    # Label each spine and the ring
-    foreach spine $spines {
+# Build a whole array and label each spine and the ring as a port
+proc tiler::mim_array {unit dummy columns rows x y {nets {{TOP BOT}}} {unstrapped {}}} {
+    set array [tiler::mim_build $unit $dummy $columns $rows $x $y $nets $unstrapped]
+    foreach spine [dict get $array spines] {
         lassign $spine net layer x1 y1 x2 y2
         tiler::label $net $layer [list $x1 $y1 $x2 $y2]
     }
-    lassign [tiler::pin [lindex $ring 0] VSS] layer x1 y1 x2 y2
+    lassign [tiler::pin [lindex [dict get $array ring] 0] VSS] layer x1 y1 x2 y2
     tiler::label VSS $layer [list $x1 $y1 $x2 $y2]
-
-    return [dict create rows $placed ring $ring spines $spines box [dict get $plan box]]
+    return $array
 }
