@@ -10,6 +10,8 @@ namespace eval tiler {
 # ring that abuts the first. Each half has a supply rail along its lower edge,
 # which is tied to its ring. Ports that both halves carry cross between them
 # in straight metal2, so each such port must have the same x in both halves.
+# Each crossing ends where tiler::via_point puts a driver's via, high on a
+# port named OUT, so that it passes a gate pad beside it.
 # A port named after the other half's rail (the gate of a device held on)
 # drops straight onto that rail.
 # An empty rail name leaves that half's ring untied, for a half whose devices
@@ -86,7 +88,7 @@ proc tiler::pair {nleaf pleaf x y nrail prail {count 1}} {
     set links {}
     foreach lower $lowers upper $uppers {
         foreach port $shared {
-            lappend links [tiler::centre [tiler::pin $lower $port]] [tiler::centre [tiler::pin $upper $port]]
+            lappend links [tiler::via_point $lower $port] [tiler::via_point $upper $port]
         }
         if {$up} {
             lassign [tiler::centre [tiler::pin $lower $prail]] px low
