@@ -1,0 +1,77 @@
+# VBOOST gate booster
+
+# Place the three plate drivers as switch driver halves in two rings, and join their nets
+# From left to right the inverters make CLKB from CLK, PB from CLKB and PA
+# from CLK, so that PA's crossing is the nearest to a MIM array on the right
+# and PB's the next. CLK and CLKB run in metal3 over the two bands where the
+# rings meet. The ring's lower left lands at x y.
+proc tiler::plate_drivers {x y} {
+    set band [tiler::height guard_ptap]
+    set pair [tiler::pair switch_driver_n switch_driver_p [expr {$x + $band}] [expr {$y + $band}] VSS VDRV 3]
+    lassign [dict get $pair lowers] clkb pb pa
+    set meet [lindex [dict get $pair nring outer] 3]
+
+    # Join CLK and CLKB between the inverters
+    set clock {}
+    foreach driver [list $clkb $pa] {
+        lappend clock {*}[tiler::via_point $driver IN]
+    }
+    tiler::trunk $clock [expr {$meet + $band / 2}]
+    set inverse {}
+    lappend inverse {*}[tiler::via_point $clkb OUT] {*}[tiler::via_point $pb IN]
+    tiler::trunk $inverse [expr {$meet - $band / 2}]
+
+    # Find each plate net on the upper crossing's end
+    set uppers [dict get $pair uppers]
+    dict set pair PB [tiler::via_point [lindex $uppers 1] OUT]
+    dict set pair PA [tiler::via_point [lindex $uppers 2] OUT]
+    dict set pair box [list $x $y {*}[lrange [tiler::extent [list [dict get $pair nring outer] [dict get $pair pring outer]]] 2 3]]
+    return $pair
+}
+
+# Place the cross-coupled pair: booster_n in a VSS ring, booster_p above it in a VBOOST ring
+# The n half's sources sit on VOUT, so its rail stays off the ring. The ring's lower left lands at x y.
+proc tiler::booster_pair {x y} {
+    set band [tiler::height guard_ptap]
+    set pair [tiler::pair booster_n booster_p [expr {$x + $band}] [expr {$y + $band}] "" VBOOST]
+    set upper [dict get $pair upper]
+    foreach net {N1 N2} {
+        dict set pair $net [tiler::via_point $upper $net]
+    }
+    dict set pair box [list $x $y {*}[lrange [tiler::extent [list [dict get $pair nring outer] [dict get $pair pring outer]]] 2 3]]
+    return $pair
+}
+
+# Build the booster with its lower left at x y: plate drivers, MIM array and cross-coupled pair
+# The array holds three rows of three units: N1 over PA, N2 over PB, and the
+# VBOOST hold capacitor over VSS. The drivers sit left of it and reach the
+# bottom plates under the dummy ring, and the pair sits right of it and
+# reaches the top plates over the ring. Each reach that climbs to a higher
+# row starts further from the array, so that no leg crosses another route.
+proc tiler::booster {x y} {
+    set clearance [tiler::mim_clearance]
+
+    set drivers [tiler::plate_drivers $x $y]
+    set array_x [expr {[lindex [dict get $drivers box] 2] + $clearance}]
+    set array [tiler::mim_build mim_unit mim_dummy 3 3 $array_x $y {{N1 PA} {N2 PB} {VBOOST VSS}}]
+    set pair_x [expr {[lindex [dict get $array box] 2] + $clearance}]
+    set pair [tiler::booster_pair $pair_x $y]
+
+    # Reach the bottom plates and tie the ring from the drivers' side
+    tiler::mim_reach $array PA {*}[dict get $drivers PA]
+    tiler::mim_reach $array PB {*}[dict get $drivers PB]
+    set side [tiler::centre [lindex [dict get $drivers nring met1] 3]]
+    set path [tiler::mim_reach $array VSS {*}$side metal1]
+    tiler::mim_tie $array {*}[lrange $path end-3 end-2]
+
+    # Reach the top plates and tie the ring from the pair's side
+    tiler::mim_reach $array N1 {*}[dict get $pair N1]
+    tiler::mim_reach $array N2 {*}[dict get $pair N2]
+    set side [tiler::centre [lindex [dict get $pair pring met1] 1]]
+    tiler::mim_reach $array VBOOST {*}$side metal1
+    set side [tiler::centre [lindex [dict get $pair nring met1] 3]]
+    tiler::mim_tie $array {*}$side metal1
+
+    set box [tiler::extent [list [dict get $drivers box] [dict get $array box] [dict get $pair box]]]
+    return [dict create drivers $drivers array $array pair $pair box $box]
+}
