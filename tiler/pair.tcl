@@ -19,8 +19,8 @@ namespace eval tiler {
 # copies, and every copy crosses to the copy above it.
 proc tiler::pair {nleaf pleaf x y nrail prail {count 1}} {
     variable crossing_pitch
-    set band [tiler::height guard_ptap]
     tiler::check_count $count "a pair needs a count"
+    set band [tiler::height guard_ptap]
     set rails {}
     foreach leaf [list $nleaf $pleaf] rail [list $nrail $prail] {
         if {$rail ne ""} {

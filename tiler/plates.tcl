@@ -12,14 +12,14 @@ proc tiler::mim_clearance {} {
 # Read the box and spines of an array that tiler::mim_build returned
 proc tiler::mim_record {array} {
     if {[catch {dict get $array box} box] || [catch {dict get $array spines} spines]} {
-        error "tiler: not a MIM array record: \"$array\""
+        error "tiler: not a MIM array record with a box and spines"
     }
     if {[llength $box] != 4} {
-        error "tiler: not a MIM array record: \"$array\""
+        error "tiler: not a MIM array record with a box and spines"
     }
     foreach value $box {
         if {![string is entier -strict $value]} {
-            error "tiler: not a MIM array record: \"$array\""
+            error "tiler: not a MIM array record with a box and spines"
         }
     }
     return [list $box $spines]
