@@ -14,7 +14,6 @@ draw::rect li 0.76 [expr {1.00 + $rise}] [expr {$pitch + 0.37}] [expr {1.17 + $r
 
 # Join N2, the drain of MN2, to the gate of MN1 in metal1 over the li
 foreach y {0.465 0.885} {
-    draw::rect mcon 0.76 $y 0.93 [expr {$y + 0.17}]
     draw::rect mcon [expr {$pitch + 0.76}] $y [expr {$pitch + 0.93}] [expr {$y + 0.17}]
 }
 draw::rect mcon 0.20 [expr {1.00 + $rise}] 0.37 [expr {1.17 + $rise}]
@@ -22,6 +21,9 @@ draw::rect metal1 [expr {$pitch + 0.73}] 0.405 [expr {$pitch + 0.96}] [expr {1.2
 draw::rect metal1 0.14 [expr {0.90 + $rise}] [expr {$pitch + 0.96}] [expr {1.27 + $rise}]
 
 # Bring N1 up to metal1 below the N2 strap
+foreach y {0.465 0.885} {
+    draw::rect mcon 0.76 $y 0.93 [expr {$y + 0.17}]
+}
 draw::rect metal1 0.71 0.405 0.98 [expr {0.76 + $rise}]
 
 # Label the ports

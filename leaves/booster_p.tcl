@@ -16,13 +16,13 @@ draw::rect li 0.76 0.385 0.93 [expr {1.17 + $rise}]
 draw::rect li 0.76 [expr {1.00 + $rise}] [expr {$pitch + 0.37}] [expr {1.17 + $rise}]
 
 # Join N2, the drain of MP2, to the gate of MP1 in metal1 over the li
-draw::rect mcon 0.76 0.465 0.93 0.635
 draw::rect mcon [expr {$pitch + 0.76}] 0.465 [expr {$pitch + 0.93}] 0.635
 draw::rect mcon 0.20 [expr {1.00 + $rise}] 0.37 [expr {1.17 + $rise}]
 draw::rect metal1 [expr {$pitch + 0.73}] 0.405 [expr {$pitch + 0.96}] [expr {1.27 + $rise}]
 draw::rect metal1 0.14 [expr {0.90 + $rise}] [expr {$pitch + 0.96}] [expr {1.27 + $rise}]
 
 # Bring N1 up to metal1 below the N2 strap
+draw::rect mcon 0.76 0.465 0.93 0.635
 draw::rect metal1 0.71 0.405 0.98 [expr {0.76 + $rise}]
 
 # Label the ports
