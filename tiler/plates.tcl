@@ -6,21 +6,21 @@
 # capm.11 space plus half of that pad.
 proc tiler::mim_clearance {} {
     variable mim_capm_space
-    return [expr {[tiler::um $mim_capm_space] + 118}]
+    return [expr {[tiler::um $mim_capm_space] + [tiler::um 0.59]}]
 }
 
 # Read the box and spines of an array that tiler::mim_build returned
 proc tiler::mim_record {array} {
-    if {[catch {dict get $array box} box] || [catch {dict get $array spines} spines]} {
-        error "tiler: not a MIM array record with a box and spines"
-    }
-    if {[llength $box] != 4} {
-        error "tiler: not a MIM array record with a box and spines"
-    }
-    foreach value $box {
-        if {![string is entier -strict $value]} {
-            error "tiler: not a MIM array record with a box and spines"
+    set good [expr {![catch {dict get $array box} box] && ![catch {dict get $array spines} spines]}]
+    if {$good && [llength $box] == 4} {
+        foreach value $box {
+            set good [expr {$good && [string is entier -strict $value]}]
         }
+    } else {
+        set good 0
+    }
+    if {!$good} {
+        error "tiler: not a MIM array record with a box and spines"
     }
     return [list $box $spines]
 }
@@ -79,8 +79,8 @@ proc tiler::mim_reach {array net x y {from metal2}} {
         tiler::mim_check_clear $box $x $side
     }
 
-    # Keep the landing via inside the spine
-    set margin [dict get {left 33 right 118} $side]
+    # Keep the landing via inside the spine: the via2's metal3 pad, or the whole via4
+    set margin [tiler::um [dict get {left 0.165 right 0.59} $side]]
     set spine_x [expr {($sx1 + $sx2) / 2}]
     if {$y >= $sy1 + $margin && $y <= $sy2 - $margin} {
         set level $y
