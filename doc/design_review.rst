@@ -51,7 +51,7 @@ Findings
      - VBOOST-domain PMOS inside a VBB n-well ring short VBOOST to VBB.
      - high
      - The VBOOST group gets its own n-well and n-tap ring on VBOOST.
-     - The switch test cells already tie each n-tap ring to the driver's own supply pin VDRV, apart from every other net, and their lvs passes. The converter's lvs and its VBOOST probe close the row.
+     - The switch test cells already tie each n-tap ring to the driver's own supply pin VDRV, apart from every other net, and their lvs passes. In booster_ring the booster's pfets sit in an n-well of their own whose ring is tied to VBOOST, and the plate drivers' n-tap ring is tied to VBB. Its lvs passes. The converter's lvs and its VBOOST probe close the row.
    * - 8
      - Transistor leaves without taps fail Magic's full DRC alone, and with taps of their own a removed ring breaks no rule.
      - high
@@ -61,7 +61,7 @@ Findings
      - Logic at L 0.5 um or on high-threshold devices is too slow at ss -40 C.
      - high
      - Logic, drivers, level shifters and booster use nfet_01v8 and pfet_01v8 at L 0.25 um.
-     - The switch drivers are nfet_01v8 and pfet_01v8 at L 0.25 um. The clock-path leaves and their dead-time figures come with the next leaves.
+     - The switch drivers are nfet_01v8 and pfet_01v8 at L 0.25 um, and so are the booster's pair (nfet_01v8 at W 0.84 um, pfet_01v8 at W 0.42 um) and its plate drivers. The clock-path leaves and their dead-time figures come with the next leaves.
    * - 10
      - Half the flying-cap units unwired gives the same layout if the top plates join by abutment.
      - medium
@@ -90,3 +90,53 @@ Gate drive at the boosted bias
 ------------------------------
 
 At the S2 and S3 bias the fingers' channel forms only over the top third of the gate swing, so their gate charge is small beside the driver's. At the schematic level a minimum driver's input charge is 0.230 to 0.254 of the gate charge of ten fingers at that bias (tests/drive.test prints it at each corner), and it is above a quarter at fs 85 C. In switch_n_ring the wiring of the driver input between the two rings adds more, and the ratio is 0.27 to 0.28. A smaller driver is not possible, because W 0.42 um and L 0.25 um are the minimum. The converter can give S2 and S3 more fingers per driver where its gate-drive budget needs the margin.
+
+Gate booster
+------------
+
+booster_ring is the cross-coupled doubler with the sizes of the schematic runs, tiled in 2,716 um\ :sup:`2`. Its bench runs one unloaded copy and one with 20 nA drawn from VBOOST, both from a cold start with CLK at 250 kHz and VOUT held at 0.5 V. VBOOST settles within 40 us at ss_cold, and the figures are averages over 20 clock periods from 120 us. The table compares the extracted test cell with its schematic at tt (``signoff sim signoff/leaves.toml booster --corner tt``, with and without ``--schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - VBOOST, no load
+     - 1.494 V
+     - 1.468 V
+   * - VBOOST, 20 nA load
+     - 1.444 V
+     - 1.423 V
+   * - VBB current, no load
+     - 2.7 nA
+     - 19.6 nA
+
+The VBB current grows sevenfold in the layout, because every wiring capacitance on a switching net is charged from VBB once a period. The shares below come from the extracted netlist of the tt run, run again with ngspice after its wiring capacitances (the Cw lines) of one group were deleted. With all of them deleted the current falls to 3.2 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring capacitance
+     - Value
+     - VBB current
+   * - PA and PB bottom plates to VSS
+     - 18.7 fF
+     - 4.5 nA
+   * - N1 to N2, between the first two rows
+     - 2.2 fF
+     - 2.7 nA
+   * - Driver nets (CLK, CLKB, VBB)
+     - 10 capacitances
+     - 2.6 nA
+   * - N1 and N2 to VSS
+     - 9.9 fF
+     - 2.2 nA
+   * - PA to PB, between the first two rows
+     - 1.7 fF
+     - 2.2 nA
+   * - N1 and N2 to VBOOST
+     - 4.0 fF
+     - 0.9 nA
+
+The bottom-plate share belongs to the MIM array and stays with any layout of these capacitors. The two couplings between the flying-capacitor rows cost twice their size, because the rows swing in antiphase. The converter's ``iin_unloaded`` budget should count about 20 nA for the booster.

@@ -38,6 +38,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 | switch_n_finger | one nfet_01v8_lvt finger, W 0.42 um, L 0.35 um |
 | switch_p_finger | one pfet_01v8_lvt finger, W 4.2 um, L 1 um |
 | switch_driver_n, switch_driver_p | the two halves of the gate driver, nfet_01v8 and pfet_01v8 at W 0.42 um, L 0.25 um |
+| booster_n, booster_p | the two halves of the gate booster's cross-coupled pair, nfet_01v8 at W 0.84 um and pfet_01v8 at W 0.42 um, L 0.25 um |
 | mim_unit | one cap_mim_m3_1 unit of 10 um by 10 um, plates joined only along a row |
 | mim_dummy | an edge strip with both plates on VSS |
 | guard_ptap, guard_ptap_corner | straight and corner segments of a p-tap ring |
@@ -52,6 +53,25 @@ A switch is tiled as a column. Its fingers form a row, and one driver per ten fi
 | switch_n_ring | ten switch_n fingers (4.2 um) with their driver, in a p-tap ring, and the pull-up half in an n-tap ring |
 | switch_p_ring | one switch_p finger (4.2 um) with its driver, in an n-tap ring, and the pull-down half in a p-tap ring |
 | switch_tg_ring | a transmission gate of ten n fingers and one p finger, whose p half is driven from the n half's gate |
+| booster_ring | the gate booster: three plate drivers, the cross-coupled pair and a 3 by 3 MIM array |
 | mim_array | three rows of three mim_units, strapped to TOP and BOT, inside a ring of mim_dummy strips |
 
 The switch test cells have the ports A, B, IN, VDRV and VSS. The switch conducts between A and B. Its n-tap ring is VDRV, which also supplies the driver, and its p-tap ring is VSS.
+
+## Gate booster
+
+The gate booster makes VBOOST, which is VBB plus VOUT, for the switch gates that must pass VOUT. It is a cross-coupled charge-pump doubler. The flying capacitors on N1 and N2 have their bottom plates on PA and PB, which the plate drivers swing in antiphase from VBB. The nfet pair clamps the low node to VOUT, and the pfet pair passes the high node to VBOOST, where the hold capacitor keeps it.
+
+| Port | Function |
+|---|---|
+| CLK | clock input, 0 to VBB |
+| VBB | backup rail, which supplies the plate drivers |
+| VOUT | converter output, the low level of N1 and N2 |
+| VBOOST | boosted rail |
+| VSS | ground |
+
+The plate drivers make CLKB from CLK, PA from CLK and PB from CLKB. PA and PB are both driven from the clock, so that they switch together, because a chain from PA to PB lets the plates overlap and VBOOST flow back to VOUT.
+
+`tiler::booster` places the drivers left of the MIM array and the pair right of it. The array holds N1 over PA, N2 over PB and the VBOOST hold capacitor over VSS, one row of three units each. The pfets sit in an n-well of their own whose ring is tied to VBOOST. The booster bench (benches/booster.sp) gives VBOOST with and without a 20 nA load and the VBB current at every corner, as stretch rows of the leaf sign-off.
+
+A block reaches the spines of a MIM array from outside the dummy ring with `tiler::mim_reach`. A point left of the ring reaches a bottom-plate spine in metal2 under the ring, and a point right of it a top-plate spine in metal5 over the ring. `tiler::mim_tie` joins the ring itself to a point beside it in metal4. Both keep their via stacks at least `tiler::mim_clearance` (1.93 um) from the ring, and a route to a higher row must start further from the array, so that its metal2 leg crosses no other route.
