@@ -97,3 +97,81 @@ proc draw::gate_pin {name x0} {
 proc draw::drain_pin {name x0} {
     draw::pin $name metal1 [expr {$x0 + 0.73}] 1.44 [expr {$x0 + 0.96}] 1.70
 }
+
+# Heights of the li tracks above the gate pads, lowest first, and of the tie bus
+namespace eval draw {
+    variable tracks {1.45 1.79 2.13}
+    variable bus 2.50
+}
+
+# Draw devices in series from the column at x0, the first source strapped to the rail
+proc draw::stack {kind x0 count} {
+    variable pitch
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$x0 + $i * $pitch}]
+        draw::device $kind $x
+        if {$i < $count - 1} {
+            draw::series_li $x
+        }
+    }
+    draw::source_rail $x0
+}
+
+# Join a column's drain to the next column's gate pad in li, under the tracks
+proc draw::next_gate_li {x0} {
+    variable pitch
+    draw::rect li [expr {$x0 + 0.76}] 0.385 [expr {$x0 + 0.93}] 1.25
+    draw::rect li [expr {$x0 + 0.76}] 0.92 [expr {$x0 + $pitch + 0.37}] 1.25
+}
+
+# Run an li wire along a track between two x positions
+proc draw::track {index x1 x2} {
+    variable tracks
+    set y [lindex $tracks $index]
+    draw::rect li [expr {min($x1, $x2)}] $y [expr {max($x1, $x2)}] [expr {$y + 0.17}]
+}
+
+# Top of a track, where li drops from the gate pads and drains end
+proc draw::track_top {index} {
+    variable tracks
+    return [expr {[lindex $tracks $index] + 0.17}]
+}
+
+# Join a column's drain to another column's gate along a track, drops included
+proc draw::drain_to_gate {from to index} {
+    set top [draw::track_top $index]
+    draw::drain_li $from $top
+    draw::gate_li $to $top
+    draw::track $index [expr {$from + 0.76}] [expr {$to + 0.37}]
+}
+
+# Raise a column's gate in a narrow metal1 riser over the tracks
+# The riser keeps to the source side, clear of a via on the same column's drain.
+proc draw::gate_riser {x0 top} {
+    draw::gate_metal $x0
+    draw::rect metal1 [expr {$x0 + 0.14}] 0.90 [expr {$x0 + 0.37}] $top
+}
+
+# Contact a column's gate riser to a track
+proc draw::riser_contact {x0 index} {
+    variable tracks
+    set y [lindex $tracks $index]
+    draw::rect mcon [expr {$x0 + 0.17}] $y [expr {$x0 + 0.34}] [expr {$y + 0.17}]
+}
+
+# Join two columns' drains in metal1 at the height of the drain pin
+proc draw::drain_bar {x0 x1} {
+    draw::rect metal1 [expr {$x0 + 0.73}] 1.44 [expr {$x1 + 0.96}] 1.70
+}
+
+# Run the tie bus along the top between two x positions
+proc draw::tie_bus {x1 x2} {
+    variable bus
+    draw::rect metal1 $x1 $bus $x2 [expr {$bus + 0.26}]
+}
+
+# Label the tie bus as a port, centred on x, where the tiler puts its via
+proc draw::tie_pin {name x} {
+    variable bus
+    draw::pin $name metal1 [expr {$x - 0.16}] $bus [expr {$x + 0.16}] [expr {$bus + 0.26}]
+}
