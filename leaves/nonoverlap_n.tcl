@@ -3,9 +3,11 @@ tiler::begin nonoverlap_n leaf
 proc column {index} {
     return [expr {$index * $draw::pitch}]
 }
-set width [column 33]
 
-# Place the stages in ring order, so that every link but one is local
+# Leave room past the last column for the VSS tie, clear of the A1 wire
+set width [expr {[column 33] + 0.58}]
+
+# Place the stages in ring order, so that only A1 runs the whole length back to P1
 # Columns: 0 P1, 1 P1B, 2-4 D11, 5-7 D12, 8-10 D13, 11-13 F1, 14 CLKB,
 # 15-16 A2, 17 P2, 18 P2B, 19-21 D21, 22-24 D22, 25-27 D23, 28-30 F2, 31-32 A1.
 # Each slow stage is a stack of three with its input device at the output end.
@@ -25,42 +27,39 @@ foreach {net index} $outputs {
     draw::drain_metal [column $index]
 }
 
-# Drive the next column's gate under the tracks
+# Drive the next column's gate under the track
 foreach index {0 14 16 17} {
     draw::next_gate_li [column $index]
 }
 
-# Drive the inputs of the slow stages and A2 along the lowest track
+# Drive the inputs of the slow stages and A2 along the track
 foreach {from to} {1 4 4 7 7 10 10 13 13 16 18 21 21 24 24 27 27 30 30 32} {
-    draw::drain_to_gate [column $from] [column $to] 0
+    draw::drain_to_gate [column $from] [column $to]
 }
 
-# Feed A1 back to P1 along the second track
-draw::drain_li [column 32] [draw::track_top 1]
-draw::gate_li [column 0] [draw::track_top 1]
-draw::track 1 [expr {[column 0] + 0.20}] [expr {[column 32] + 0.93}]
-
-# Take CLK to the clock inverter and to A1 along the third track
-foreach index {14 31} {
-    draw::gate_riser [column $index] [expr {[draw::track_top 2] + 0.06}]
-    draw::riser_contact [column $index] 2
+# Run A1 back to P1 and CLK to both its gates in metal2 under the crossings
+# The crossings rise from the pins, so metal2 below the gate pads is free.
+foreach index {0 14 31} {
+    draw::gate_metal [column $index]
+    draw::via1 {*}[draw::gate_point [column $index]]
 }
-draw::track 2 [expr {[column 14] + 0.14}] [expr {[column 31] + 0.37}]
+draw::via1 {*}[draw::drain_point [column 32]]
+draw::wire [draw::gate_point [column 0]] [draw::drain_point [column 32]] 0.30
+draw::wire [draw::gate_point [column 14]] [draw::gate_point [column 31]] 0.64
 
 # Hold the slow stages on from the VBB tie bus
-set held {2 3 5 6 8 9 11 12 19 20 22 23 25 26 28 29}
-foreach index $held {
-    draw::gate_riser [column $index] [expr {$draw::bus + 0.26}]
+foreach index {2 3 5 6 8 9 11 12 19 20 22 23 25 26 28 29} {
+    draw::gate_riser [column $index] $draw::bus
 }
 draw::tie_bus [expr {[column 2] + 0.14}] [expr {[column 29] + 0.37}]
 
 # Label the ports
 draw::rail VSS $width
 draw::tie_pin VBB [column 3]
-draw::gate_pin CLK [column 31]
+draw::riser_pin CLK [column 31]
 foreach {net index} $outputs {
     draw::drain_pin $net [column $index]
 }
 
-tiler::abutment 0 0 [tiler::um $width] [tiler::um 2.90]
+tiler::abutment 0 0 [tiler::um $width] [tiler::um 2.35]
 tiler::finish leaves/nonoverlap_n.tcl

@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect 0 0 7656 580
+rect 0 0 7772 564
 << pmos >>
 rect 91 68 141 152
 rect 323 68 373 152
@@ -604,12 +604,8 @@ rect 7000 200 7034 234
 rect 7232 200 7266 234
 rect 7464 200 7498 234
 << locali >>
-rect 3276 426 3282 460
-rect 3316 426 7226 460
-rect 7260 426 7266 460
-rect 40 358 7610 392
-rect 40 234 74 358
 rect 384 290 1002 324
+rect 40 234 74 250
 rect 40 184 74 200
 rect 152 234 306 250
 rect 152 200 272 234
@@ -834,11 +830,10 @@ rect 7344 127 7378 143
 rect 7344 77 7378 93
 rect 7470 127 7504 143
 rect 7470 77 7504 93
-rect 7576 127 7610 358
+rect 7576 127 7610 143
 rect 7576 77 7610 93
 << viali >>
-rect 3282 426 3316 460
-rect 7226 426 7260 460
+rect 40 200 74 234
 rect 46 93 80 127
 rect 152 93 186 127
 rect 278 93 312 127
@@ -892,7 +887,13 @@ rect 7344 93 7378 127
 rect 7470 93 7504 127
 rect 7576 93 7610 127
 << metal1 >>
-rect 492 500 6802 552
+rect 492 368 7732 420
+rect 28 243 118 254
+rect 28 234 47 243
+rect 28 200 40 234
+rect 28 191 47 200
+rect 99 191 118 243
+rect 28 180 118 191
 rect 40 127 86 139
 rect 40 93 46 127
 rect 80 93 86 127
@@ -906,8 +907,8 @@ rect 272 93 278 127
 rect 312 93 318 127
 rect 272 52 318 93
 rect 378 127 424 340
-rect 492 254 538 500
-rect 724 254 770 500
+rect 492 254 538 368
+rect 724 254 770 368
 rect 492 234 582 254
 rect 492 200 504 234
 rect 538 200 582 234
@@ -924,8 +925,8 @@ rect 504 93 510 127
 rect 544 93 550 127
 rect 504 52 550 93
 rect 1074 127 1120 340
-rect 1188 254 1234 500
-rect 1420 254 1466 500
+rect 1188 254 1234 368
+rect 1420 254 1466 368
 rect 1188 234 1278 254
 rect 1188 200 1200 234
 rect 1234 200 1278 234
@@ -942,8 +943,8 @@ rect 1200 93 1206 127
 rect 1240 93 1246 127
 rect 1200 52 1246 93
 rect 1770 127 1816 340
-rect 1884 254 1930 500
-rect 2116 254 2162 500
+rect 1884 254 1930 368
+rect 2116 254 2162 368
 rect 1884 234 1974 254
 rect 1884 200 1896 234
 rect 1930 200 1974 234
@@ -960,11 +961,8 @@ rect 1896 93 1902 127
 rect 1936 93 1942 127
 rect 1896 52 1942 93
 rect 2466 127 2512 340
-rect 2580 254 2626 500
-rect 2812 254 2858 500
-rect 3276 460 3322 472
-rect 3276 426 3282 460
-rect 3316 426 3322 460
+rect 2580 254 2626 368
+rect 2812 254 2858 368
 rect 2580 234 2670 254
 rect 2580 200 2592 234
 rect 2626 200 2670 234
@@ -981,11 +979,12 @@ rect 2592 93 2598 127
 rect 2632 93 2638 127
 rect 2592 52 2638 93
 rect 3162 127 3208 340
-rect 3276 254 3322 426
-rect 3276 234 3366 254
+rect 3276 243 3366 254
+rect 3276 234 3295 243
 rect 3276 200 3288 234
-rect 3322 200 3366 234
-rect 3276 180 3366 200
+rect 3276 191 3295 200
+rect 3347 191 3366 243
+rect 3276 180 3366 191
 rect 3162 93 3168 127
 rect 3202 93 3208 127
 rect 3162 81 3208 93
@@ -1027,8 +1026,8 @@ rect 4216 93 4222 127
 rect 4256 93 4262 127
 rect 4216 52 4262 93
 rect 4322 127 4368 340
-rect 4436 254 4482 500
-rect 4668 254 4714 500
+rect 4436 254 4482 368
+rect 4668 254 4714 368
 rect 4436 234 4526 254
 rect 4436 200 4448 234
 rect 4482 200 4526 234
@@ -1045,8 +1044,8 @@ rect 4448 93 4454 127
 rect 4488 93 4494 127
 rect 4448 52 4494 93
 rect 5018 127 5064 340
-rect 5132 254 5178 500
-rect 5364 254 5410 500
+rect 5132 254 5178 368
+rect 5364 254 5410 368
 rect 5132 234 5222 254
 rect 5132 200 5144 234
 rect 5178 200 5222 234
@@ -1063,8 +1062,8 @@ rect 5144 93 5150 127
 rect 5184 93 5190 127
 rect 5144 52 5190 93
 rect 5714 127 5760 340
-rect 5828 254 5874 500
-rect 6060 254 6106 500
+rect 5828 254 5874 368
+rect 6060 254 6106 368
 rect 5828 234 5918 254
 rect 5828 200 5840 234
 rect 5874 200 5918 234
@@ -1081,11 +1080,8 @@ rect 5840 93 5846 127
 rect 5880 93 5886 127
 rect 5840 52 5886 93
 rect 6410 127 6456 340
-rect 6524 254 6570 500
-rect 6756 254 6802 500
-rect 7220 460 7266 472
-rect 7220 426 7226 460
-rect 7260 426 7266 460
+rect 6524 254 6570 368
+rect 6756 254 6802 368
 rect 6524 234 6614 254
 rect 6524 200 6536 234
 rect 6570 200 6614 234
@@ -1102,12 +1098,16 @@ rect 6536 93 6542 127
 rect 6576 93 6582 127
 rect 6536 52 6582 93
 rect 7106 127 7152 340
-rect 7220 254 7266 426
-rect 7338 288 7616 340
-rect 7220 234 7310 254
+rect 7211 288 7275 340
+rect 7338 288 7567 340
+rect 7619 288 7625 340
+rect 7220 254 7266 288
+rect 7220 243 7310 254
+rect 7220 234 7239 243
 rect 7220 200 7232 234
-rect 7266 200 7310 234
-rect 7220 180 7310 200
+rect 7220 191 7239 200
+rect 7291 191 7310 243
+rect 7220 180 7310 191
 rect 7106 93 7112 127
 rect 7146 93 7152 127
 rect 7106 81 7152 93
@@ -1127,13 +1127,42 @@ rect 7570 127 7616 288
 rect 7570 93 7576 127
 rect 7610 93 7616 127
 rect 7570 81 7616 93
-rect 0 0 7656 52
+rect 0 0 7772 52
+<< via1 >>
+rect 47 234 99 243
+rect 47 200 74 234
+rect 74 200 99 234
+rect 47 191 99 200
+rect 3295 234 3347 243
+rect 3295 200 3322 234
+rect 3322 200 3347 234
+rect 3295 191 3347 200
+rect 7567 288 7619 340
+rect 7239 234 7291 243
+rect 7239 200 7266 234
+rect 7266 200 7291 234
+rect 7239 191 7291 200
+<< metal2 >>
+rect 59 524 7607 552
+rect 59 249 87 524
+rect 3307 448 7279 476
+rect 3307 249 3335 448
+rect 7251 249 7279 448
+rect 7579 346 7607 524
+rect 7567 340 7619 346
+rect 7567 282 7619 288
+rect 47 243 99 249
+rect 47 185 99 191
+rect 3295 243 3347 249
+rect 3295 185 3347 191
+rect 7239 243 7291 249
+rect 7239 185 7291 191
 << labels >>
-rlabel metal1 0 0 7656 52 0 VBB
+rlabel metal1 0 0 7772 52 0 VBB
 port 1 nsew
-rlabel metal1 4608 500 4672 552 0 VSS
+rlabel metal1 7668 368 7732 420 0 VSS
 port 2 nsew
-rlabel metal1 7220 180 7310 254 0 CLK
+rlabel metal1 7211 288 7275 340 0 CLK
 port 3 nsew
 rlabel metal1 146 288 192 340 0 P1
 port 4 nsew
@@ -1163,9 +1192,9 @@ rlabel metal1 6410 288 6456 340 0 D23
 port 16 nsew
 rlabel metal1 7106 288 7152 340 0 F2
 port 17 nsew
-rlabel metal1 7570 288 7616 340 0 A1
+rlabel via1 7570 288 7616 340 0 A1
 port 18 nsew
 << properties >>
-string FIXED_BBOX 0 0 7656 580
+string FIXED_BBOX 0 0 7772 564
 string generator leaves/nonoverlap_p.tcl
 << end >>

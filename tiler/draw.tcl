@@ -98,10 +98,10 @@ proc draw::drain_pin {name x0} {
     draw::pin $name metal1 [expr {$x0 + 0.73}] 1.44 [expr {$x0 + 0.96}] 1.70
 }
 
-# Heights of the li tracks above the gate pads, lowest first, and of the tie bus
 namespace eval draw {
-    variable tracks {1.45 1.79 2.13}
-    variable bus 2.50
+    # Heights of the li track above the gate pads and of the tie bus
+    variable track 1.45
+    variable bus 1.84
 }
 
 # Draw devices in series from the column at x0, the first source strapped to the rail
@@ -117,51 +117,68 @@ proc draw::stack {kind x0 count} {
     draw::source_rail $x0
 }
 
-# Join a column's drain to the next column's gate pad in li, under the tracks
+# Join a column's drain to the next column's gate pad in li, under the track
 proc draw::next_gate_li {x0} {
     variable pitch
     draw::rect li [expr {$x0 + 0.76}] 0.385 [expr {$x0 + 0.93}] 1.25
     draw::rect li [expr {$x0 + 0.76}] 0.92 [expr {$x0 + $pitch + 0.37}] 1.25
 }
 
-# Run an li wire along a track between two x positions
-proc draw::track {index x1 x2} {
-    variable tracks
-    set y [lindex $tracks $index]
-    draw::rect li [expr {min($x1, $x2)}] $y [expr {max($x1, $x2)}] [expr {$y + 0.17}]
-}
-
-# Top of a track, where li drops from the gate pads and drains end
-proc draw::track_top {index} {
-    variable tracks
-    return [expr {[lindex $tracks $index] + 0.17}]
-}
-
-# Join a column's drain to another column's gate along a track, drops included
-proc draw::drain_to_gate {from to index} {
-    set top [draw::track_top $index]
+# Join a column's drain to a later column's gate along the li track
+proc draw::drain_to_gate {from to} {
+    variable track
+    set top [expr {$track + 0.17}]
     draw::drain_li $from $top
     draw::gate_li $to $top
-    draw::track $index [expr {$from + 0.76}] [expr {$to + 0.37}]
+    draw::rect li [expr {$from + 0.76}] $track [expr {$to + 0.37}] $top
 }
 
-# Raise a column's gate in a narrow metal1 riser over the tracks
+# Raise a column's gate in a narrow metal1 riser
 # The riser keeps to the source side, clear of a via on the same column's drain.
 proc draw::gate_riser {x0 top} {
     draw::gate_metal $x0
     draw::rect metal1 [expr {$x0 + 0.14}] 0.90 [expr {$x0 + 0.37}] $top
 }
 
-# Contact a column's gate riser to a track
-proc draw::riser_contact {x0 index} {
-    variable tracks
-    set y [lindex $tracks $index]
-    draw::rect mcon [expr {$x0 + 0.17}] $y [expr {$x0 + 0.34}] [expr {$y + 0.17}]
-}
-
 # Join two columns' drains in metal1 at the height of the drain pin
 proc draw::drain_bar {x0 x1} {
     draw::rect metal1 [expr {$x0 + 0.73}] 1.44 [expr {$x1 + 0.96}] 1.70
+}
+
+# Label a port on a pad at the top of a column's gate riser
+# A crossing's via lands here rather than on the gate pad, which may hold a via of the leaf's own.
+proc draw::riser_pin {name x0} {
+    draw::gate_riser $x0 1.70
+    draw::rect metal1 [expr {$x0 + 0.095}] 1.44 [expr {$x0 + 0.415}] 1.70
+    draw::pin $name metal1 [expr {$x0 + 0.095}] 1.44 [expr {$x0 + 0.415}] 1.70
+}
+
+# Put a via from metal1 to metal2 on a point, the same as the tiler's
+proc draw::via1 {x y} {
+    draw::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    draw::rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    draw::rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+# Centres of a column's gate pin and drain pin, where vias go
+proc draw::gate_point {x0} {
+    return [list [expr {$x0 + 0.365}] 1.085]
+}
+
+proc draw::drain_point {x0} {
+    return [list [expr {$x0 + 0.845}] 1.57]
+}
+
+# Run a metal2 wire of the least width from one point to another through a height
+# The wire leaves the first point vertically, runs along at the height and ends
+# vertically at the second point.
+proc draw::wire {from to y} {
+    set half 0.07
+    lassign $from x1 y1
+    lassign $to x2 y2
+    draw::rect metal2 [expr {$x1 - $half}] [expr {min($y1, $y)}] [expr {$x1 + $half}] [expr {max($y1, $y) + 2 * $half}]
+    draw::rect metal2 [expr {min($x1, $x2) - $half}] $y [expr {max($x1, $x2) + $half}] [expr {$y + 2 * $half}]
+    draw::rect metal2 [expr {$x2 - $half}] [expr {min($y2, $y)}] [expr {$x2 + $half}] [expr {max($y2, $y) + 2 * $half}]
 }
 
 # Run the tie bus along the top between two x positions
