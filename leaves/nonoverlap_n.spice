@@ -1,20 +1,18 @@
 * Non-overlap clock generator, pull-down half
 .subckt nonoverlap_n CLK CLKB A1 A2 P1 P1B P2 P2B D11 D12 D13 F1 D21 D22 D23 F2 VBB VSS
-XCLKB CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XCLKB CLKB CLK VSS nonoverlap_inv_n
 
-* NAND pull-downs, clock input at the rail
-XA1R S1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-XA1O A1 F2 S1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-XA2R S2 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-XA2O A2 F1 S2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+* NAND gates, clock input at the rail
+XA1 A1 CLK F2 VSS nonoverlap_nand_n
+XA2 A2 CLKB F1 VSS nonoverlap_nand_n
 
 * Phase inverters
-XP1 P1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-XP1B P1B P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-XP2 P2 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-XP2B P2B P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XP1 P1 A1 VSS nonoverlap_inv_n
+XP1B P1B P1 VSS nonoverlap_inv_n
+XP2 P2 A2 VSS nonoverlap_inv_n
+XP2B P2B P2 VSS nonoverlap_inv_n
 
-* Slow stages, two devices held on by VBB between the input device and the rail
+* Slow stages, held on by VBB
 XD11 D11 P1B VSS VBB nonoverlap_slow_n
 XD12 D12 D11 VSS VBB nonoverlap_slow_n
 XD13 D13 D12 VSS VBB nonoverlap_slow_n
@@ -25,6 +23,18 @@ XD23 D23 D22 VSS VBB nonoverlap_slow_n
 XF2 F2 D23 VSS VBB nonoverlap_slow_n
 .ends
 
+* Inverter pull-down
+.subckt nonoverlap_inv_n OUT IN VSS
+XM OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+.ends
+
+* NAND pull-down, input A at the rail and input B at the output
+.subckt nonoverlap_nand_n OUT A B VSS
+XA S A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XB OUT B S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+.ends
+
+* Slow stage pull-down, the input device at the output and two devices held on by ON below it
 .subckt nonoverlap_slow_n OUT IN VSS ON
 XI OUT IN M2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 XH2 M2 ON M1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25

@@ -1,20 +1,18 @@
 * Non-overlap clock generator, pull-up half
 .subckt nonoverlap_p CLK CLKB A1 A2 P1 P1B P2 P2B D11 D12 D13 F1 D21 D22 D23 F2 VSS VBB
-XCLKB CLKB CLK VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+XCLKB CLKB CLK VBB nonoverlap_inv_p
 
-* NAND pull-ups in parallel
-XA1C A1 CLK VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
-XA1F A1 F2 VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
-XA2C A2 CLKB VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
-XA2F A2 F1 VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+* NAND gates
+XA1 A1 CLK F2 VBB nonoverlap_nand_p
+XA2 A2 CLKB F1 VBB nonoverlap_nand_p
 
 * Phase inverters
-XP1 P1 A1 VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
-XP1B P1B P1 VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
-XP2 P2 A2 VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
-XP2B P2B P2 VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+XP1 P1 A1 VBB nonoverlap_inv_p
+XP1B P1B P1 VBB nonoverlap_inv_p
+XP2 P2 A2 VBB nonoverlap_inv_p
+XP2B P2B P2 VBB nonoverlap_inv_p
 
-* Slow stages, two devices held on by VSS between the input device and the rail
+* Slow stages, held on by VSS
 XD11 D11 P1B VBB VSS nonoverlap_slow_p
 XD12 D12 D11 VBB VSS nonoverlap_slow_p
 XD13 D13 D12 VBB VSS nonoverlap_slow_p
@@ -25,6 +23,18 @@ XD23 D23 D22 VBB VSS nonoverlap_slow_p
 XF2 F2 D23 VBB VSS nonoverlap_slow_p
 .ends
 
+* Inverter pull-up
+.subckt nonoverlap_inv_p OUT IN VBB
+XM OUT IN VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+.ends
+
+* NAND pull-up, two devices in parallel
+.subckt nonoverlap_nand_p OUT A B VBB
+XA OUT A VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+XB OUT B VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+.ends
+
+* Slow stage pull-up, the input device at the output and two devices held on by ON above it
 .subckt nonoverlap_slow_p OUT IN VBB ON
 XI OUT IN M2 VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 XH2 M2 ON M1 VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
