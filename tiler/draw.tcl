@@ -160,7 +160,7 @@ proc draw::via1 {x y} {
     draw::rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
-# Centres of a column's gate pin and drain pin, where vias go
+# Give the centres of a column's gate pin and drain pin, where vias go
 proc draw::gate_point {x0} {
     return [list [expr {$x0 + 0.365}] 1.085]
 }
