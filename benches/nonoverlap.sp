@@ -5,10 +5,11 @@ xdut clk p1 p1b p2 p2b vbb 0 nonoverlap_ring
 vbb vbb 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 1u 1n 1n 1.999u 4u)
 
-* Load each phase with a switch driver input and a level-shifter input
-* The complements P1B and P2B stay unloaded.
+* Load each output with a switch driver input and a level-shifter input
 cp1 p1 0 5f
+cp1b p1b 0 5f
 cp2 p2 0 5f
+cp2b p2b 0 5f
 
 .control
 set num_threads=1

@@ -133,9 +133,8 @@ proc draw::tall_device {kind x0 width} {
 }
 
 namespace eval draw {
-    # Heights of the li track above the gate pads and of the tie bus
+    # Height of the li track above the gate pads
     variable track 1.45
-    variable bus 1.84
 }
 
 # Draw devices in series from the column at x0, the first source strapped to the rail
@@ -213,16 +212,4 @@ proc draw::wire {from to y} {
     draw::rect metal2 [expr {$x1 - $half}] [expr {min($y1, $y)}] [expr {$x1 + $half}] [expr {max($y1, $y) + 2 * $half}]
     draw::rect metal2 [expr {min($x1, $x2) - $half}] $y [expr {max($x1, $x2) + $half}] [expr {$y + 2 * $half}]
     draw::rect metal2 [expr {$x2 - $half}] [expr {min($y2, $y)}] [expr {$x2 + $half}] [expr {max($y2, $y) + 2 * $half}]
-}
-
-# Run the tie bus along the top between two x positions
-proc draw::tie_bus {x1 x2} {
-    variable bus
-    draw::rect metal1 $x1 $bus $x2 [expr {$bus + 0.26}]
-}
-
-# Label the tie bus as a port, centred on x, where the tiler puts its via
-proc draw::tie_pin {name x} {
-    variable bus
-    draw::pin $name metal1 [expr {$x - 0.16}] $bus [expr {$x + 0.16}] [expr {$bus + 0.26}]
 }

@@ -12,8 +12,6 @@ namespace eval tiler {
 # in straight metal2, so each such port must have the same x in both halves.
 # Each crossing ends where tiler::via_point puts a driver's via, high on a
 # port named OUT, so that it passes a gate pad beside it.
-# A port named after the other half's rail (the gate of a device held on)
-# drops straight onto that rail.
 # An empty rail name leaves that half's ring untied, for a half whose devices
 # sit on another net. With a count above one, each half is a row of that many
 # copies, and every copy crosses to the copy above it.
@@ -29,15 +27,13 @@ proc tiler::pair {nleaf pleaf x y nrail prail {count 1}} {
         }
     }
 
-    # Sort the crossings: shared nets, then ties to the other rail
+    # Find the shared nets
     set shared {}
     foreach port [tiler::portnames $nleaf] {
         if {$port ni $rails && $port in [tiler::portnames $pleaf]} {
             lappend shared $port
         }
     }
-    set up [expr {$prail ne "" && $prail in [tiler::portnames $nleaf]}]
-    set down [expr {$nrail ne "" && $nrail in [tiler::portnames $pleaf]}]
     if {[llength $shared] == 0} {
         error "tiler: $nleaf and $pleaf share no net"
     }
@@ -51,12 +47,6 @@ proc tiler::pair {nleaf pleaf x y nrail prail {count 1}} {
             error "tiler: port $port is at x [tiler::to_um $nx] um in $nleaf and [tiler::to_um $px] um in $pleaf"
         }
         lappend columns [list $port $nx]
-    }
-    if {$up} {
-        lappend columns [list $prail [lindex [tiler::centre [tiler::leafport $nleaf $prail]] 0]]
-    }
-    if {$down} {
-        lappend columns [list $nrail [lindex [tiler::centre [tiler::leafport $pleaf $nrail]] 0]]
     }
     set step [tiler::width $nleaf]
     set all {}
@@ -84,21 +74,11 @@ proc tiler::pair {nleaf pleaf x y nrail prail {count 1}} {
         tiler::tie $uppers $prail $pring
     }
 
-    # Join the shared nets, and drop the ties onto the rails
+    # Join the shared nets
     set links {}
     foreach lower $lowers upper $uppers {
         foreach port $shared {
             lappend links [tiler::via_point $lower $port] [tiler::via_point $upper $port]
-        }
-        if {$up} {
-            lassign [tiler::centre [tiler::pin $lower $prail]] px low
-            lassign [tiler::centre [tiler::pin $upper $prail]] unused high
-            lappend links [list $px $low] [list $px $high]
-        }
-        if {$down} {
-            lassign [tiler::centre [tiler::pin $upper $nrail]] px high
-            lassign [tiler::centre [tiler::pin $lower $nrail]] unused low
-            lappend links [list $px $low] [list $px $high]
         }
     }
     foreach {from to} $links {
