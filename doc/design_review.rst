@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's copy of the design review of the 2:1 converter plan. Each row gives the failing case that the review found, its severity, the fix in the plan, and the test or run that covers it here. Rows 8, 10 and 11 are covered by the leaf library. The other rows are covered by the converter work, which is named in each row.
+This is the project's copy of the design review of the 2:1 converter plan. Each row gives the failing case that the review found, its severity, the fix in the plan, and the test or run that covers it here. Rows 8, 10 and 11 are covered by the leaf library, and the leaf part of rows 3, 7 and 9 by the clock-path leaves. The other rows, and the rest of rows 3, 7 and 9, are covered by the converter work, which is named in each row.
 
 The figures quoted below come from ``signoff run signoff/leaves.toml`` on the leaf library as committed with this table, unless a row names another run.
 
@@ -31,7 +31,7 @@ Findings
      - Leakage was budgeted at ff 85 C, while fs 85 C is worse for pfet_01v8_lvt.
      - high where L stays short
      - Every pfet_01v8_lvt that can be off with voltage across it is 1 um long or more, and budgets are given at fs 85 C.
-     - switch_p is 1 um long. ``spec:switch_p_off_leakage`` gives 16.0 nA at fs_hot against 25 nA. The converter's ``spec:iin_unloaded`` and ``spec:efficiency_extreme`` at fs_hot complete the row.
+     - switch_p is 1 um long. ``spec:switch_p_off_leakage`` gives 16.0 nA at fs_hot against 25 nA, and the stretch row ``switch_p_off_leakage_1v0`` 19.4 nA with 1.0 V across. The n switch leaks at most 0.28 nA with 1.0 V across, at sf_hot. The logic leaves use pfet_01v8 at L 0.25 um, and the level shifter draws at most 166 pA from VBOOST in either static state, at fs_hot. Every leakage figure is printed at every corner in doc/leaves.rst. The converter's ``spec:iin_unloaded`` and ``spec:efficiency_extreme`` at fs_hot complete the row.
    * - 4
      - CI time with extracted parasitics exceeds the plan.
      - medium
@@ -51,7 +51,7 @@ Findings
      - VBOOST-domain PMOS inside a VBB n-well ring short VBOOST to VBB.
      - high
      - The VBOOST group gets its own n-well and n-tap ring on VBOOST.
-     - The switch test cells already tie each n-tap ring to the driver's own supply pin VDRV, apart from every other net, and their lvs passes. In booster_ring the booster's pfets sit in an n-well of their own whose ring is tied to VBOOST, and the plate drivers' n-tap ring is tied to VBB. Its lvs passes. The converter's lvs and its VBOOST probe close the row.
+     - The switch test cells already tie each n-tap ring to the driver's own supply pin VDRV, apart from every other net, and their lvs passes. In booster_ring the booster's pfets sit in an n-well of their own whose ring is tied to VBOOST, and the plate drivers' n-tap ring is tied to VBB. In level_shifter_ring the shifter's pull-up half sits in an n-tap ring tied to VBOOST, apart from the pull-down half's p-tap ring on VSS. Both lvs runs pass with VBOOST and VBB as separate nets. The converter's lvs and its VBOOST probe close the row.
    * - 8
      - Transistor leaves without taps fail Magic's full DRC alone, and with taps of their own a removed ring breaks no rule.
      - high
@@ -61,7 +61,7 @@ Findings
      - Logic at L 0.5 um or on high-threshold devices is too slow at ss -40 C.
      - high
      - Logic, drivers, level shifters and booster use nfet_01v8 and pfet_01v8 at L 0.25 um.
-     - The switch drivers are nfet_01v8 and pfet_01v8 at L 0.25 um, and so are the booster's pair (nfet_01v8 at W 0.84 um, pfet_01v8 at W 0.42 um) and its plate drivers. The clock-path leaves and their dead-time figures come with the next leaves.
+     - The switch drivers, the non-overlap generator, the level shifter and the booster are all nfet_01v8 and pfet_01v8 at L 0.25 um, with no high-threshold device. The dead time at each CLK edge and the delay from CLK to each phase are stretch rows at every corner: the dead time is 10.1 ns at tt, 59.0 ns at ss_cold and 4.8 ns at ff_hot. The crossing runs at ss -40 C with VBB 0.9 V and at fs 85 C with VBB 1.1 V are recorded in doc/crossings.rst. The generator still runs at ss -40 C and 0.9 V, with a dead time of 362 ns. The converter's dead time at every corner completes the row.
    * - 10
      - Half the flying-cap units unwired gives the same layout if the top plates join by abutment.
      - medium
@@ -83,6 +83,10 @@ The switch driver is split into two leaves, switch_driver_n and switch_driver_p.
 switch_tg has no finger leaf of its own. It is tiled from a row of switch_n fingers and a switch_p finger, each with its driver, in the two rings. Its p half's driver takes the n half's gate as its input, so that one input turns both halves on.
 
 switch_p_finger is one finger 4.2 um wide. pfet_01v8_lvt leaks more per micron in narrow fingers. At fs 85 C, L 1 um and 0.5 V, the first switch_p_ring, with ten fingers of 0.42 um, leaked 45.7 nA against the 25 nA row (``signoff run signoff/leaves.toml`` at commit 3392c49), and one finger of 4.2 um leaks 16.0 nA. The sweep in studies/switch_p_width.sp (``studies/run.sh switch_p_width.sp fs 85`` and ``ss -40``) gives both figures per micron of finger width. It shows that a longer gate does not rescue the narrow fingers: at L 1.2 um, 4.2 um of 0.42 um fingers still leak 34 nA at fs 85 C (8.18 nA per micron), and their on-resistance at ss -40 C is already 12.1 kohm against the 12 kohm row.
+
+The clock-path leaves are split the same way. The non-overlap generator, the level shifter and the booster's cross-coupled pair are each drawn as an n half and a p half (nonoverlap_n and nonoverlap_p, and so on). ``tiler::pair`` places the n half in a p-tap ring and the p half above it in an n-tap ring, and joins every net that both halves carry with a straight metal2 crossing, so a block can gather the p halves of one supply into one well. The booster's plate drivers are switch driver halves, because a minimum inverter is all that they need.
+
+The stopped-clock sink of the plan is not a leaf of its own. replica_ring tiles two switch_p fingers with their gate, source and n-well on VOUT and their drain on VSS, inside an n-tap ring on VOUT.
 
 The MIM unit's row pitch is 11.48 um rather than 10.84 um, because rows on different nets need 1.48 um between bottom plates (capm.11 and capm.3). A unit takes 124.4 um\ :sup:`2`.
 
@@ -140,3 +144,21 @@ The VBB current grows sevenfold in the layout, because every wiring capacitance 
      - 0.9 nA
 
 The bottom-plate share belongs to the MIM array and stays with any layout of these capacitors. The two couplings between the flying-capacitor rows cost twice their size, because the rows swing in antiphase. The converter's ``iin_unloaded`` budget should count about 20 nA for the booster.
+
+Clock path
+----------
+
+The level shifter is cross-coupled, with each input also gating a pfet in series with its cross-coupled pull-up. studies/level_shifter_pullup.sp drives three shifters from IN and from a minimum inverter's INB at VBB 0.9 V and VBOOST 1.35 V. At ss -40 C (``studies/run.sh level_shifter_pullup.sp ss -40``) a plain pair with 0.42 um pull-downs never flips on the falling input, one with 1.68 um pull-downs takes 75 ns, and the pair with series pfets, whose gates never rise above VBB, takes 31 ns with 0.42 um pull-downs. The drawn shifter is that last one. On the extracted test cell with ideal complementary inputs it takes 2.8 ns at ss_cold with VBB 0.9 V (doc/crossings.rst). An output inverter on VBOOST follows the cross-coupled node whose fall is driven by the input. The shifter's fast edge is therefore the one that turns the driven switch off, and its slow edge adds to the dead time rather than taking from it.
+
+The non-overlap generator is two NAND gates whose phases feed back through two inverters each. A first cut with four current-starved stages in each chain gave 22 ns of dead time at tt and 128 ns at ss_cold after extraction, 2.5 to 2.8 times its schematic figures, because every stage net carries about 2.8 fF of wiring, most of it in the metal2 crossing between the halves. Its phases then started 186 ns after CLK at ss_cold, nearly the whole 200 ns half period of the heavy bench's clock. With two inverters in each chain the dead time is 10.1 ns at tt, 59.0 ns at ss_cold and 4.8 ns at ff_hot, and phase 2 starts 93 ns after CLK falls at ss_cold. tests/deadtime.test sums the stage delays on the dead-time path, timed with the drawn diffusion and the extracted wiring of each net, and finds the measured dead time 1.19 and 1.24 times that sum at tt. The sum leaves out the coupling between nets, which the test cell's extraction holds.
+
+Three figures bear on the converter's budget.
+
+- The non-overlap generator draws 20 nA from VBB at 250 kHz with every output loaded by 5 fF, and the booster test cell 20 nA with no load (see the gate booster below). At the typical corner that is 40 nW, against the 10 nW that the plan's budget gives to drivers, level shifters, non-overlap generator and booster together. Almost all of it is the switching of node and wiring capacitance, so it scales with the clock. The converter work must count it in ``efficiency_typical``, and may cut it with fewer booster units or a shorter non-overlap layout.
+- switch_p's driver is a minimum inverter on VBB, which takes about 9 ns to lift S1's 35 fF gate halfway at tt and about 63 ns to lift it fully at ss_cold. That is about as long as the dead time. The converter should give S1 more driver halves in parallel, which a quarter of its gate capacitance allows up to about four, so that S1 turns off before S3 turns on.
+- The level shifter's delays are measured with ideal complementary inputs. Fed from the generator's P and PB, which are one inverter apart, its turn-off edge starts when the later of the two inputs switches.
+
+Cases from the second review
+----------------------------
+
+**Stopped clock pumps VOUT towards VBB.** With CLK stopped in phase 2, S1 is off with VBB - VOUT across it and S3 ties TOP to VOUT, so S1's leakage charges VOUT and nothing returns it. The case holds. studies/stopped_clock_leak.sp, run on the leaf schematics with ``studies/run.sh stopped_clock_leak.sp fs 85`` at VBB 1.1 V, gives 16.4 nA into VOUT at 0.55 V, and a free VOUT settles at 1.10 V, which is VBB. S2, off from VOUT to BOT, sinks almost nothing. One off replica of S1 on VOUT balances it at 0.55 V, and two replicas pull a free VOUT down to 0.065 V. The replica_ring test cell holds the two replicas. Its bench, with the extracted switch_p_ring held off against it, settles the free output at 0.061 V at fs_hot and 0.065 V at fs_hot with VBB 1.1 V (``signoff sim signoff/leaves.toml replica --corner fs_hot --at vdd=1.1``), and at 0.333 V at ss_cold, where both leak almost nothing. The converter is not built yet. Its stopped-clock rows, VOUT at most VBB/2 during a stop and VBOOST at most 1.8 V after the restart, stand in signoff/pending.
