@@ -1,6 +1,6 @@
 # yampa-cells
 
-yampa-cells is a SKY130 library of hand-drawn Magic leaf cells for harvester power management, and of the blocks that Magic Tcl scripts tile from them. The leaves are switch fingers and their drivers, MIM capacitor units and dummies, and guard-ring segments. The first block will be a two-phase 2:1 switched-capacitor step-down converter that runs from a 1.0 V backup rail.
+yampa-cells is a SKY130 library of hand-drawn Magic leaf cells for harvester power management, and of the blocks that Magic Tcl scripts tile from them. The leaves are switch fingers and their drivers, MIM capacitor units and dummies, guard-ring segments, and the converter's clock path: a non-overlap generator, a level shifter and a gate booster. The first block will be a two-phase 2:1 switched-capacitor step-down converter that runs from a 1.0 V backup rail.
 
 Every leaf is drawn with Magic's own box, paint and label commands. Its draw script (leaves/NAME.tcl) is the source, and the .mag beside it is the view that the script writes. Each leaf has a SPICE schematic (leaves/NAME.spice) written apart from its layout. Transistor leaves carry no taps, so they are signed off inside test cells that the tiler closes in guard rings.
 
@@ -29,7 +29,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 | signoff/ | Sign-off configurations, the locked limits files and the list of open items |
 | tests/ | tcltest files; tests/cases/ holds inputs the project writes, tests/faults/ deliberate test bugs |
 | studies/ | ngspice sweeps behind design choices, run with `studies/run.sh DECK CORNER TEMP` |
-| doc/ | The design review table |
+| doc/ | The leaf datasheet (doc/leaves.rst, whose figure table doc/figures.tcl generates), the crossing runs and the design review |
 
 ## Leaves
 
@@ -38,11 +38,15 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 | switch_n_finger | one nfet_01v8_lvt finger, W 0.42 um, L 0.35 um |
 | switch_p_finger | one pfet_01v8_lvt finger, W 4.2 um, L 1 um |
 | switch_driver_n, switch_driver_p | the two halves of the gate driver, nfet_01v8 and pfet_01v8 at W 0.42 um, L 0.25 um |
+| nonoverlap_n, nonoverlap_p | the two halves of the non-overlap clock generator, nfet_01v8 and pfet_01v8 at W 0.42 um, L 0.25 um |
+| level_shifter_n, level_shifter_p | the two halves of the VBB to VBOOST level shifter, nfet_01v8 and pfet_01v8 at W 0.42 um, L 0.25 um |
 | booster_n, booster_p | the two halves of the gate booster's cross-coupled pair, nfet_01v8 at W 0.84 um and pfet_01v8 at W 0.42 um, L 0.25 um |
 | mim_unit | one cap_mim_m3_1 unit of 10 um by 10 um, plates joined only along a row |
 | mim_dummy | an edge strip with both plates on VSS |
 | guard_ptap, guard_ptap_corner | straight and corner segments of a p-tap ring |
 | guard_ntap, guard_ntap_corner | straight and corner segments of an n-tap ring |
+
+Logic leaves are drawn as an n half and a p half. `tiler::pair` places the n half in a p-tap ring and the p half above it in an n-tap ring, and joins the nets that both halves carry with straight metal2 crossings, so each such port sits at the same x in both halves. The drawing helpers in tiler/draw.tcl paint the minimum device column that the switch driver uses.
 
 A switch is tiled as a column. Its fingers form a row, and one driver per ten fingers sits under the row, where the driver output meets the fingers' gate rail in li. The driver half of the fingers' own kind shares their ring. The other half sits in a ring of the other type beside it, and the two halves are joined through metal2 and metal3.
 
@@ -53,7 +57,10 @@ A switch is tiled as a column. Its fingers form a row, and one driver per ten fi
 | switch_n_ring | ten switch_n fingers (4.2 um) with their driver, in a p-tap ring, and the pull-up half in an n-tap ring |
 | switch_p_ring | one switch_p finger (4.2 um) with its driver, in an n-tap ring, and the pull-down half in a p-tap ring |
 | switch_tg_ring | a transmission gate of ten n fingers and one p finger, whose p half is driven from the n half's gate |
+| nonoverlap_ring | the non-overlap generator, its n half in a p-tap ring and its p half in an n-tap ring on VBB |
+| level_shifter_ring | the level shifter, its pull-up half in an n-tap ring on VBOOST |
 | booster_ring | the gate booster: three plate drivers, the cross-coupled pair and a 3 by 3 MIM array |
+| replica_ring | the stopped-clock sink, two switch_p fingers held off with gate, source and well on VOUT |
 | mim_array | three rows of three mim_units, strapped to TOP and BOT, inside a ring of mim_dummy strips |
 
 The switch test cells have the ports A, B, IN, VDRV and VSS. The switch conducts between A and B. Its n-tap ring is VDRV, which also supplies the driver, and its p-tap ring is VSS.
