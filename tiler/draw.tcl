@@ -213,3 +213,44 @@ proc draw::wire {from to y} {
     draw::rect metal2 [expr {min($x1, $x2) - $half}] $y [expr {max($x1, $x2) + $half}] [expr {$y + 2 * $half}]
     draw::rect metal2 [expr {$x2 - $half}] [expr {min($y2, $y)}] [expr {$x2 + $half}] [expr {max($y2, $y) + 2 * $half}]
 }
+
+# Wire one half of the non-overlap generator, the same in both halves
+# Columns: 0 P1, 1 P1B, 2 D1, 3 F1, 4 CLKB, 5-6 A2, 7 P2, 8 P2B, 9 D2,
+# 10 F2, 11-12 A1, in ring order, so that only A1 runs the whole length back
+# to P1. The two metal2 wires run at the given heights, clear of the
+# crossings, which leave each half on the side towards the other.
+proc draw::nonoverlap_wiring {rail a1_height clk_height} {
+    variable pitch
+    set outputs {P1 0 P1B 1 D1 2 F1 3 CLKB 4 A2 6 P2 7 P2B 8 D2 9 F2 10 A1 12}
+
+    # Bring every output to its crossing
+    foreach {net index} $outputs {
+        draw::drain_metal [expr {$index * $pitch}]
+    }
+
+    # Drive the next column's gate under the track
+    foreach index {0 1 2 4 6 7 8 9} {
+        draw::next_gate_li [expr {$index * $pitch}]
+    }
+
+    # Feed each chain's end to its NAND along the track
+    foreach {from to} {3 6 10 12} {
+        draw::drain_to_gate [expr {$from * $pitch}] [expr {$to * $pitch}]
+    }
+
+    # Run A1 back to P1 and CLK to both its gates in metal2
+    foreach index {0 4 11} {
+        draw::gate_metal [expr {$index * $pitch}]
+        draw::via1 {*}[draw::gate_point [expr {$index * $pitch}]]
+    }
+    draw::via1 {*}[draw::drain_point [expr {12 * $pitch}]]
+    draw::wire [draw::gate_point 0] [draw::drain_point [expr {12 * $pitch}]] $a1_height
+    draw::wire [draw::gate_point [expr {4 * $pitch}]] [draw::gate_point [expr {11 * $pitch}]] $clk_height
+
+    # Label the ports
+    draw::rail $rail [expr {13 * $pitch}]
+    draw::riser_pin CLK [expr {11 * $pitch}]
+    foreach {net index} $outputs {
+        draw::drain_pin $net [expr {$index * $pitch}]
+    }
+}
