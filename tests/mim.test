@@ -210,14 +210,15 @@ proc mimtest::figures {text bench corner names} {
 }
 
 # Hand values for the 3 by 3 test array at tt
-# Plate to plate, from the kit's cap_mim_m3_1 model at tt: 2.00 fF/um2 and
-# 0.19 fF/um over the drawn 10 um by 10 um less the 0.025 um of m3_dw.
+# Plate to plate, from the kit's cap_mim_m3_1 model at tt: 2.00 fF/um2 over
+# the drawn 10 um by 10 um grown by its 0.15 um of dw, which stands for the
+# perimeter.
 # Bottom plate, from Magic's sky130A metal3 to substrate: 12.37 aF/um2 and
 # 40.99 aF/um over the whole BOT metal3, which is three rows of 32.52 um by
 # 10.28 um, a 1.34 um strap to each, and a 1.2 um by 33.24 um spine.
 proc mimtest::hand {} {
-    set side [expr {10 - 0.025}]
-    set unit [expr {2.00 * $side * $side + 0.19 * 4 * $side}]
+    set side [expr {10 + 0.15}]
+    set unit [expr {2.00 * $side * $side}]
     set cpp [expr {9 * $unit}]
 
     set rowlength [expr {1.34 + 3 * 10.84}]
@@ -246,7 +247,7 @@ test mim-hand-1 {hand values of the test array} -body {
     mimtest::say "hand: [dict map {key value} $hand {format %.4g $value}]"
     list [format %.1f [dict get $hand cpp_ff]] [format %.2f [dict get $hand cbot_ff]] \
         [format %.3f [dict get $hand bottom_plate_pct]]
-} -result {1859.2 24.56 1.321}
+} -result {1854.4 24.56 1.325}
 
 test mim-agree-1 {just inside the lower bound} -body {
     mimtest::agrees 0.67 1.0
