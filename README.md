@@ -1,6 +1,6 @@
 # yampa-cells
 
-yampa-cells is a SKY130 library of hand-drawn Magic leaf cells for harvester power management, and of the blocks that Magic Tcl scripts tile from them. The leaves are switch fingers and their drivers, MIM capacitor units and dummies, guard-ring segments, and the converter's clock path: a non-overlap generator, a level shifter and a gate booster. The first block will be a two-phase 2:1 switched-capacitor step-down converter that runs from a 1.0 V backup rail.
+yampa-cells is a SKY130 library of hand-drawn Magic leaf cells for harvester power management, and of the blocks that Magic Tcl scripts tile from them. The leaves are switch fingers and their drivers, MIM capacitor units and dummies, guard-ring segments, and the converter's clock path: a non-overlap generator, a level shifter and a gate booster. The first block will be a two-phase 2:1 switched-capacitor step-down converter that runs from a 1.0 V backup rail. While its clock is stopped, in either level, the converter must keep VOUT at or below half of VBB, which the stopped-clock sink (replica_ring) on VOUT does by sinking the leakage of S1, and VBOOST must stay at or below 1.8 V when the clock restarts.
 
 Every leaf is drawn with Magic's own box, paint and label commands. Its draw script (leaves/NAME.tcl) is the source, and the .mag beside it is the view that the script writes. Each leaf has a SPICE schematic (leaves/NAME.spice) written apart from its layout. Transistor leaves carry no taps, so they are signed off inside test cells that the tiler closes in guard rings.
 
