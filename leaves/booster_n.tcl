@@ -3,8 +3,8 @@ tiler::begin booster_n leaf
 
 # Draw MN1 in column 0 and MN2 in column 1, sources on the VOUT rail
 set pitch $draw::pitch
-set rise [draw::tall_device n 0 0.84]
-draw::tall_device n $pitch 0.84
+set rise [draw::device n 0 0.84]
+draw::device n $pitch 0.84
 draw::source_rail 0
 draw::source_rail $pitch
 

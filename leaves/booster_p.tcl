@@ -6,8 +6,8 @@ set pitch $draw::pitch
 draw::rect nwell 0 0 [expr {2 * $pitch}] 1.80
 
 # Draw MP1 in column 0 and MP2 in column 1, sources on the VBOOST rail
-set rise [draw::tall_device p 0 0.42]
-draw::tall_device p $pitch 0.42
+set rise [draw::device p 0 0.42]
+draw::device p $pitch 0.42
 draw::source_rail 0
 draw::source_rail $pitch
 

@@ -27,29 +27,6 @@ proc draw::layers {kind} {
     }
 }
 
-# Draw one device of W 0.42 um and L 0.25 um in the column at x0
-# The layout is the switch driver's: source contact on the left, drain on the
-# right, and the gate run up to a poly pad over the source. Every terminal
-# ends in li, and the procedures below add metal where a column needs it.
-proc draw::device {kind x0} {
-    lassign [draw::layers $kind] diff gate contact
-    draw::rect $diff [expr {$x0 + 0.19}] 0.34 [expr {$x0 + 0.97}] 0.76
-    draw::rect $gate [expr {$x0 + 0.455}] 0.34 [expr {$x0 + 0.705}] 0.76
-
-    # Run the gate up to its pad
-    draw::rect poly [expr {$x0 + 0.455}] 0.21 [expr {$x0 + 0.705}] 0.34
-    draw::rect poly [expr {$x0 + 0.455}] 0.76 [expr {$x0 + 0.705}] 0.95
-    draw::rect poly [expr {$x0 + 0.12}] 0.95 [expr {$x0 + 0.705}] 1.22
-    draw::rect polycont [expr {$x0 + 0.20}] 1.00 [expr {$x0 + 0.37}] 1.17
-    draw::rect li [expr {$x0 + 0.20}] 0.92 [expr {$x0 + 0.37}] 1.25
-
-    # Contact source and drain
-    foreach x {0.23 0.76} {
-        draw::rect $contact [expr {$x0 + $x}] 0.465 [expr {$x0 + $x + 0.17}] 0.635
-        draw::rect li [expr {$x0 + $x}] 0.385 [expr {$x0 + $x + 0.17}] 0.715
-    }
-}
-
 # Strap a column's source down to the supply rail in metal1
 proc draw::source_rail {x0} {
     draw::rect mcon [expr {$x0 + 0.23}] 0.465 [expr {$x0 + 0.40}] 0.635
@@ -98,14 +75,17 @@ proc draw::drain_pin {name x0} {
     draw::pin $name metal1 [expr {$x0 + 0.73}] 1.44 [expr {$x0 + 0.96}] 1.70
 }
 
-# Draw one device of L 0.25 um and a width of 0.42 um or more in the column at x0
-# The diffusion grows upward from draw::device's, with one more contact for
-# every further 0.42 um, and the gate pad and its contact move up with it.
-# Returns that rise, which the caller adds to every height above the diffusion.
-proc draw::tall_device {kind x0 width} {
+# Draw one device of L 0.25 um and W 0.42 um or more in the column at x0
+# The layout is the switch driver's: source contact on the left, drain on the
+# right, and the gate run up to a poly pad over the source. A wider device
+# grows upward, with one more contact for every further 0.42 um, and the gate
+# pad moves up with it. Every terminal ends in li, and the procedures below
+# add metal where a column needs it. Returns the rise above the narrowest
+# device, which the caller adds to every height above the diffusion.
+proc draw::device {kind x0 {width 0.42}} {
     lassign [draw::layers $kind] diff gate contact
     if {$width < 0.42} {
-        error "draw: a tall device is 0.42 um wide or more, not $width"
+        error "draw: a device is 0.42 um wide or more, not $width"
     }
     set rise [expr {$width - 0.42}]
     set top [expr {0.34 + $width}]
@@ -186,11 +166,9 @@ proc draw::riser_pin {name x0} {
     draw::pin $name metal1 [expr {$x0 + 0.095}] 1.44 [expr {$x0 + 0.415}] 1.70
 }
 
-# Put a via from metal1 to metal2 on a point, the same as the tiler's
+# Put the tiler's via from metal1 to metal2 on a point given in microns
 proc draw::via1 {x y} {
-    draw::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    draw::rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    draw::rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    tiler::via metal1 [tiler::um $x] [tiler::um $y]
 }
 
 # Give the centres of a column's gate pin and drain pin, where vias go
