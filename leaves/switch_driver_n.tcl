@@ -43,11 +43,12 @@ paint metal1
 box 0um 0um 1.16um 0.26um
 paint metal1
 
-# Label the ports
+# Label the ports, each where a via lands
+# OUT is labelled at the top of its strap, so that a via there clears the input pad.
 box 0.14um 0.90um 0.59um 1.27um
 label IN c metal1
 port make
-box 0.73um 0.405um 0.96um 1.70um
+box 0.73um 1.415um 0.96um 1.675um
 label OUT c metal1
 port make
 box 0um 0um 1.16um 0.26um

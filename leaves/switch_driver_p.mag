@@ -55,7 +55,7 @@ rect 0 0 232 52
 << labels >>
 rlabel metal1 28 180 118 254 0 IN
 port 1 nsew
-rlabel metal1 146 81 192 340 0 OUT
+rlabel metal1 146 283 192 335 0 OUT
 port 2 nsew
 rlabel metal1 0 0 232 52 0 VDRV
 port 3 nsew

@@ -10,8 +10,7 @@ namespace eval tiler {
 # ring that abuts the first. Each half has a supply rail along its lower edge,
 # which is tied to its ring. Ports that both halves carry cross between them
 # in straight metal2, so each such port must have the same x in both halves.
-# Each crossing ends where tiler::via_point puts a driver's via, high on a
-# port named OUT, so that it passes a gate pad beside it.
+# Each crossing ends on the centre of its pin's label.
 # An empty rail name leaves that half's ring untied, for a half whose devices
 # sit on another net. With a count above one, each half is a row of that many
 # copies, and every copy crosses to the copy above it.

@@ -86,15 +86,11 @@ proc tiler::tie {drivers port ring} {
     tiler::rect metal1 $rx1 $by1 $rx2 $ry2
 }
 
-# Point of a driver pin where its via goes: the input pad's centre, or high on the output strap
-# The two heights differ, so that trunks of other nets can pass each via.
-proc tiler::via_point {driver port} {
-    lassign [tiler::pin $driver $port] layer x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2}]
-    if {$port eq "OUT"} {
-        return [list $x [expr {$y2 - [tiler::um 0.155]}]]
-    }
-    return [list $x [expr {($y1 + $y2) / 2}]]
+# Point of a leaf's pin where its via goes, the centre of its label
+# Every leaf labels a pin where a via lands. The driver halves' input pad and
+# output land at different heights, so that trunks of other nets pass each via.
+proc tiler::via_point {instance port} {
+    return [tiler::centre [tiler::pin $instance $port]]
 }
 
 # Join driver pins in two rings: a via on each pin, a metal2 drop to a metal3 trunk at the given height
