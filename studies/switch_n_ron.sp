@@ -7,7 +7,16 @@ vg g 0 1.5
 vd1 d1 0 0.501
 x1 d1 g s 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 vd2 d2 0 0.501
-x2 d2 g s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=10
+x2a d2 g s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+x2b d2 g s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+x2c d2 g s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+x2d d2 g s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+x2e d2 g s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+x2f d2 g s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+x2g d2 g s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+x2h d2 g s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+x2i d2 g s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+x2j d2 g s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 
 .control
 set num_threads=1
