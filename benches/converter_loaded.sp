@@ -1,0 +1,55 @@
+* 2:1 converter at a 200 nA load
+xdut vbb 0 clk vout converter_2to1
+
+.param fclk=250k
+.param period={1/fclk}
+.param iload=200n
+
+* Start cold: ramp VBB over 2 us, then start the clock
+* Ramp the load in over ten periods from the fifth, once VOUT is above ground
+vbb vbb 0 pwl(0 0 2u {vdd})
+vclk clk 0 pulse(0 {vdd} 2u 2n 2n {period/2-2n} {period})
+iload vout 0 pwl(0 0 {2u+5*period} 0 {2u+15*period} {iload})
+.csparam period={period}
+.csparam iload={iload}
+
+.control
+set num_threads=1
+tran 50n 202u 0 uic
+
+* Average over ten whole periods after forty start-up periods
+let t0 = 2u + 40*period
+let t1 = t0 + 10*period
+let pvbb_w = -v(vbb)*i(vbb)
+let pclk_w = -v(clk)*i(vclk)
+meas tran vout_v avg v(vout) from=$&t0 to=$&t1
+meas tran pvbb avg pvbb_w from=$&t0 to=$&t1
+meas tran pclk avg pclk_w from=$&t0 to=$&t1
+meas tran vout_max max v(vout) from=$&t0 to=$&t1
+meas tran vout_min min v(vout) from=$&t0 to=$&t1
+meas tran vboost_v avg v(xdut.vboost) from=$&t0 to=$&t1
+
+* Time both dead times in the last period of the window, at half of VBB
+let half = v(vbb)[length(v(vbb))-1]/2
+let rise_edge = t1 - period
+let fall_edge = rise_edge + period/2
+meas tran p2_fall when v(xdut.p2)=$&half fall=1 td=$&rise_edge
+meas tran p1_rise when v(xdut.p1)=$&half rise=1 td=$&rise_edge
+meas tran p1_fall when v(xdut.p1)=$&half fall=1 td=$&fall_edge
+meas tran p2_rise when v(xdut.p2)=$&half rise=1 td=$&fall_edge
+let dead_rise_ns = (p1_rise - p2_fall)/1n
+let dead_fall_ns = (p2_rise - p1_fall)/1n
+
+* Report currents as positive nA
+let efficiency_pct = 100*vout_v*iload/(pvbb + pclk)
+let ripple_mv = (vout_max - vout_min)/1m
+let iin_na = pvbb/v(vbb)[length(v(vbb))-1]/1n
+echo "vout_v = $&vout_v"
+echo "efficiency_pct = $&efficiency_pct"
+echo "ripple_mv = $&ripple_mv"
+echo "vboost_v = $&vboost_v"
+echo "iin_na = $&iin_na"
+echo "dead_rise_ns = $&dead_rise_ns"
+echo "dead_fall_ns = $&dead_fall_ns"
+.endc
+.end

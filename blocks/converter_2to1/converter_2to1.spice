@@ -1,0 +1,188 @@
+* 2:1 series-parallel converter
+.subckt converter_2to1 VBB VSS CLK VOUT
+
+* Non-overlap clock generator on VBB
+XNON CLK CLKB A1 A2 P1 P1B P2 P2B D1 F1 D2 F2 VSS nonoverlap_n
+XPON CLK CLKB A1 A2 P1 P1B P2 P2B D1 F1 D2 F2 VBB nonoverlap_p
+
+* Level shifters into the VBOOST domain, each fed the complement of its phase
+XLS2N P1B P1 X2 X2B L2 VSS level_shifter_n
+XLS2P P1B P1 X2 X2B L2 VBOOST level_shifter_p
+XLS3N P2B P2 X3 X3B L3 VSS level_shifter_n
+XLS3P P2B P2 X3 X3B L3 VBOOST level_shifter_p
+
+* S1, VBB to TOP in phase 1, two drivers on VBB
+XD1N1 P1 G1 VSS switch_driver_n
+XD1P1 P1 G1 VBB switch_driver_p
+XD1N2 P1 G1 VSS switch_driver_n
+XD1P2 P1 G1 VBB switch_driver_p
+XS1 VBB G1 TOP VBB switch_p_finger
+
+* S2, BOT to VOUT in phase 1, driver on VBOOST
+XD2N L2 G2 VSS switch_driver_n
+XD2P L2 G2 VBOOST switch_driver_p
+XS2F1 BOT G2 VOUT VSS switch_n_finger
+XS2F2 BOT G2 VOUT VSS switch_n_finger
+XS2F3 BOT G2 VOUT VSS switch_n_finger
+XS2F4 BOT G2 VOUT VSS switch_n_finger
+XS2F5 BOT G2 VOUT VSS switch_n_finger
+XS2F6 BOT G2 VOUT VSS switch_n_finger
+XS2F7 BOT G2 VOUT VSS switch_n_finger
+XS2F8 BOT G2 VOUT VSS switch_n_finger
+XS2F9 BOT G2 VOUT VSS switch_n_finger
+XS2F10 BOT G2 VOUT VSS switch_n_finger
+
+* S3, TOP to VOUT in phase 2, driver on VBOOST
+XD3N L3 G3 VSS switch_driver_n
+XD3P L3 G3 VBOOST switch_driver_p
+XS3F1 TOP G3 VOUT VSS switch_n_finger
+XS3F2 TOP G3 VOUT VSS switch_n_finger
+XS3F3 TOP G3 VOUT VSS switch_n_finger
+XS3F4 TOP G3 VOUT VSS switch_n_finger
+XS3F5 TOP G3 VOUT VSS switch_n_finger
+XS3F6 TOP G3 VOUT VSS switch_n_finger
+XS3F7 TOP G3 VOUT VSS switch_n_finger
+XS3F8 TOP G3 VOUT VSS switch_n_finger
+XS3F9 TOP G3 VOUT VSS switch_n_finger
+XS3F10 TOP G3 VOUT VSS switch_n_finger
+
+* S4, BOT to VSS in phase 2, driver on VBB
+XD4N P2B G4 VSS switch_driver_n
+XD4P P2B G4 VBB switch_driver_p
+XS4F1 VSS G4 BOT VSS switch_n_finger
+XS4F2 VSS G4 BOT VSS switch_n_finger
+XS4F3 VSS G4 BOT VSS switch_n_finger
+XS4F4 VSS G4 BOT VSS switch_n_finger
+XS4F5 VSS G4 BOT VSS switch_n_finger
+XS4F6 VSS G4 BOT VSS switch_n_finger
+XS4F7 VSS G4 BOT VSS switch_n_finger
+XS4F8 VSS G4 BOT VSS switch_n_finger
+XS4F9 VSS G4 BOT VSS switch_n_finger
+XS4F10 VSS G4 BOT VSS switch_n_finger
+
+* Gate booster: plate drivers, cross-coupled pair, flying and hold capacitors
+XBD1N CLK BCLKB VSS switch_driver_n
+XBD1P CLK BCLKB VBB switch_driver_p
+XBD2N BCLKB PB VSS switch_driver_n
+XBD2P BCLKB PB VBB switch_driver_p
+XBD3N CLK PA VSS switch_driver_n
+XBD3P CLK PA VBB switch_driver_p
+XBN N1 N2 VOUT VSS booster_n
+XBP N1 N2 VBOOST booster_p
+XCA1 N1 PA mim_unit
+XCA2 N1 PA mim_unit
+XCA3 N1 PA mim_unit
+XCA4 N1 PA mim_unit
+XCA5 N1 PA mim_unit
+XCB1 N2 PB mim_unit
+XCB2 N2 PB mim_unit
+XCB3 N2 PB mim_unit
+XCB4 N2 PB mim_unit
+XCB5 N2 PB mim_unit
+XCH1 VBOOST VSS mim_unit
+XCH2 VBOOST VSS mim_unit
+
+* Stopped-clock sink, two off fingers from VOUT to VSS
+XR1 VOUT VOUT VSS VOUT switch_p_finger
+XR2 VOUT VOUT VSS VOUT switch_p_finger
+
+* Flying capacitor, bottom plates on BOT
+XCF1 TOP BOT mim_unit
+XCF2 TOP BOT mim_unit
+XCF3 TOP BOT mim_unit
+XCF4 TOP BOT mim_unit
+XCF5 TOP BOT mim_unit
+XCF6 TOP BOT mim_unit
+XCF7 TOP BOT mim_unit
+XCF8 TOP BOT mim_unit
+XCF9 TOP BOT mim_unit
+XCF10 TOP BOT mim_unit
+XCF11 TOP BOT mim_unit
+XCF12 TOP BOT mim_unit
+XCF13 TOP BOT mim_unit
+XCF14 TOP BOT mim_unit
+XCF15 TOP BOT mim_unit
+XCF16 TOP BOT mim_unit
+XCF17 TOP BOT mim_unit
+XCF18 TOP BOT mim_unit
+XCF19 TOP BOT mim_unit
+XCF20 TOP BOT mim_unit
+XCF21 TOP BOT mim_unit
+XCF22 TOP BOT mim_unit
+XCF23 TOP BOT mim_unit
+XCF24 TOP BOT mim_unit
+XCF25 TOP BOT mim_unit
+XCF26 TOP BOT mim_unit
+XCF27 TOP BOT mim_unit
+XCF28 TOP BOT mim_unit
+XCF29 TOP BOT mim_unit
+XCF30 TOP BOT mim_unit
+XCF31 TOP BOT mim_unit
+XCF32 TOP BOT mim_unit
+XCF33 TOP BOT mim_unit
+XCF34 TOP BOT mim_unit
+XCF35 TOP BOT mim_unit
+XCF36 TOP BOT mim_unit
+XCF37 TOP BOT mim_unit
+XCF38 TOP BOT mim_unit
+XCF39 TOP BOT mim_unit
+XCF40 TOP BOT mim_unit
+XCF41 TOP BOT mim_unit
+XCF42 TOP BOT mim_unit
+XCF43 TOP BOT mim_unit
+XCF44 TOP BOT mim_unit
+XCF45 TOP BOT mim_unit
+XCF46 TOP BOT mim_unit
+XCF47 TOP BOT mim_unit
+XCF48 TOP BOT mim_unit
+
+* Output capacitor, bottom plates on VSS
+XCO1 VOUT VSS mim_unit
+XCO2 VOUT VSS mim_unit
+XCO3 VOUT VSS mim_unit
+XCO4 VOUT VSS mim_unit
+XCO5 VOUT VSS mim_unit
+XCO6 VOUT VSS mim_unit
+XCO7 VOUT VSS mim_unit
+XCO8 VOUT VSS mim_unit
+XCO9 VOUT VSS mim_unit
+XCO10 VOUT VSS mim_unit
+XCO11 VOUT VSS mim_unit
+XCO12 VOUT VSS mim_unit
+XCO13 VOUT VSS mim_unit
+XCO14 VOUT VSS mim_unit
+XCO15 VOUT VSS mim_unit
+XCO16 VOUT VSS mim_unit
+XCO17 VOUT VSS mim_unit
+XCO18 VOUT VSS mim_unit
+XCO19 VOUT VSS mim_unit
+XCO20 VOUT VSS mim_unit
+XCO21 VOUT VSS mim_unit
+XCO22 VOUT VSS mim_unit
+XCO23 VOUT VSS mim_unit
+XCO24 VOUT VSS mim_unit
+XCO25 VOUT VSS mim_unit
+XCO26 VOUT VSS mim_unit
+XCO27 VOUT VSS mim_unit
+XCO28 VOUT VSS mim_unit
+XCO29 VOUT VSS mim_unit
+XCO30 VOUT VSS mim_unit
+XCO31 VOUT VSS mim_unit
+XCO32 VOUT VSS mim_unit
+XCO33 VOUT VSS mim_unit
+XCO34 VOUT VSS mim_unit
+XCO35 VOUT VSS mim_unit
+XCO36 VOUT VSS mim_unit
+XCO37 VOUT VSS mim_unit
+XCO38 VOUT VSS mim_unit
+XCO39 VOUT VSS mim_unit
+XCO40 VOUT VSS mim_unit
+XCO41 VOUT VSS mim_unit
+XCO42 VOUT VSS mim_unit
+XCO43 VOUT VSS mim_unit
+XCO44 VOUT VSS mim_unit
+XCO45 VOUT VSS mim_unit
+XCO46 VOUT VSS mim_unit
+XCO47 VOUT VSS mim_unit
+XCO48 VOUT VSS mim_unit
+.ends converter_2to1
