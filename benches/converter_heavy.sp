@@ -22,19 +22,20 @@ let t0 = 2u + 40*period
 let t1 = t0 + 20*period
 let pvbb_w = -v(vbb)*i(vbb)
 let pclk_w = -v(clk)*i(vclk)
-meas tran vout_v avg v(vout) from=$&t0 to=$&t1
+meas tran vout_avg avg v(vout) from=$&t0 to=$&t1
 meas tran pvbb avg pvbb_w from=$&t0 to=$&t1
 meas tran pclk avg pclk_w from=$&t0 to=$&t1
 meas tran vout_max max v(vout) from=$&t0 to=$&t1
 meas tran vout_min min v(vout) from=$&t0 to=$&t1
-meas tran vboost_v avg v(xdut.vboost) from=$&t0 to=$&t1
+meas tran vboost_avg avg v(xdut.vboost) from=$&t0 to=$&t1
 
 * Report currents as positive nA
-let efficiency_pct = 100*vout_v*iload/(pvbb + pclk)
+let efficiency_pct = 100*vout_avg*iload/(pvbb + pclk)
 let iin_na = pvbb/v(vbb)[length(v(vbb))-1]/1n
+let vout_v = vout_avg
 echo "vout_v = $&vout_v"
 echo "efficiency_pct = $&efficiency_pct"
-echo "vboost_v = $&vboost_v"
+echo "vboost_v = $&vboost_avg"
 echo "iin_na = $&iin_na"
 .endc
 .end

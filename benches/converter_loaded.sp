@@ -22,12 +22,12 @@ let t0 = 2u + 40*period
 let t1 = t0 + 10*period
 let pvbb_w = -v(vbb)*i(vbb)
 let pclk_w = -v(clk)*i(vclk)
-meas tran vout_v avg v(vout) from=$&t0 to=$&t1
+meas tran vout_avg avg v(vout) from=$&t0 to=$&t1
 meas tran pvbb avg pvbb_w from=$&t0 to=$&t1
 meas tran pclk avg pclk_w from=$&t0 to=$&t1
 meas tran vout_max max v(vout) from=$&t0 to=$&t1
 meas tran vout_min min v(vout) from=$&t0 to=$&t1
-meas tran vboost_v avg v(xdut.vboost) from=$&t0 to=$&t1
+meas tran vboost_avg avg v(xdut.vboost) from=$&t0 to=$&t1
 
 * Time both dead times in the last period of the window, at half of VBB
 let half = v(vbb)[length(v(vbb))-1]/2
@@ -41,13 +41,14 @@ let dead_rise_ns = (p1_rise - p2_fall)/1n
 let dead_fall_ns = (p2_rise - p1_fall)/1n
 
 * Report currents as positive nA
-let efficiency_pct = 100*vout_v*iload/(pvbb + pclk)
+let efficiency_pct = 100*vout_avg*iload/(pvbb + pclk)
 let ripple_mv = (vout_max - vout_min)/1m
 let iin_na = pvbb/v(vbb)[length(v(vbb))-1]/1n
+let vout_v = vout_avg
 echo "vout_v = $&vout_v"
 echo "efficiency_pct = $&efficiency_pct"
 echo "ripple_mv = $&ripple_mv"
-echo "vboost_v = $&vboost_v"
+echo "vboost_v = $&vboost_avg"
 echo "iin_na = $&iin_na"
 echo "dead_rise_ns = $&dead_rise_ns"
 echo "dead_fall_ns = $&dead_fall_ns"

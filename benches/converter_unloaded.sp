@@ -16,14 +16,15 @@ tran 50n 202u 0 uic
 * Average over ten whole periods after forty start-up periods
 let t0 = 2u + 40*period
 let t1 = t0 + 10*period
-meas tran vout_v avg v(vout) from=$&t0 to=$&t1
+meas tran vout_avg avg v(vout) from=$&t0 to=$&t1
 meas tran ivbb avg i(vbb) from=$&t0 to=$&t1
-meas tran vboost_v avg v(xdut.vboost) from=$&t0 to=$&t1
+meas tran vboost_avg avg v(xdut.vboost) from=$&t0 to=$&t1
 
 * Report the supply current as positive nA
 let iin_na = -ivbb/1n
+let vout_v = vout_avg
 echo "vout_v = $&vout_v"
 echo "iin_na = $&iin_na"
-echo "vboost_v = $&vboost_v"
+echo "vboost_v = $&vboost_avg"
 .endc
 .end

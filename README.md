@@ -1,6 +1,6 @@
 # yampa-cells
 
-yampa-cells is a SKY130 library of hand-drawn Magic leaf cells for harvester power management, and of the blocks that Magic Tcl scripts tile from them. The leaves are switch fingers and their drivers, MIM capacitor units and dummies, guard-ring segments, and the converter's clock path: a non-overlap generator, a level shifter and a gate booster. The first block will be a two-phase 2:1 switched-capacitor step-down converter that runs from a 1.0 V backup rail. While its clock is stopped, in either level, the converter must keep VOUT at or below half of VBB, which the stopped-clock sink (replica_ring) on VOUT does by sinking the leakage of S1, and VBOOST must stay at or below 1.8 V when the clock restarts.
+yampa-cells is a SKY130 library of hand-drawn Magic leaf cells for harvester power management, and of the blocks that Magic Tcl scripts tile from them. The leaves are switch fingers and their drivers, MIM capacitor units and dummies, guard-ring segments, and the converter's clock path: a non-overlap generator, a level shifter and a gate booster. The first block is a two-phase 2:1 switched-capacitor step-down converter that runs from a 1.0 V backup rail. Its schematic (blocks/converter_2to1/converter_2to1.spice) meets its specification at every corner, and its layout is not tiled yet. While its clock is stopped, in either level, the converter must keep VOUT at or below half of VBB, which the stopped-clock sink (replica_ring) on VOUT does by sinking the leakage of S1, and VBOOST must stay at or below 1.8 V when the clock restarts.
 
 Every leaf is drawn with Magic's own box, paint and label commands. Its draw script (leaves/NAME.tcl) is the source, and the .mag beside it is the view that the script writes. Each leaf has a SPICE schematic (leaves/NAME.spice) written apart from its layout. Transistor leaves carry no taps, so they are signed off inside test cells that the tiler closes in guard rings.
 
@@ -24,12 +24,14 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 |---|---|
 | leaves/ | Leaf draw scripts, their .mag views and their schematics |
 | tiler/ | Magic Tcl procedures that place leaves, close rings, run straps and label ports |
+| blocks/ | Each block's schematic, written apart from its layout |
+| model/ | The converter's output-resistance hand model in Tcl |
 | cells/ | Test cells built by the tiler, with their schematics |
-| benches/ | ngspice testbenches that `signoff` runs on the extracted test cells |
+| benches/ | ngspice testbenches that `signoff` runs on the extracted test cells and the converter, and the converter's rout command bench (benches/rout.tcl) |
 | signoff/ | Sign-off configurations, the locked limits files and the list of open items |
 | tests/ | tcltest files; tests/cases/ holds inputs the project writes, tests/faults/ deliberate test bugs |
 | studies/ | ngspice sweeps behind design choices, run with `studies/run.sh DECK CORNER TEMP` |
-| doc/ | The leaf datasheet (doc/leaves.rst, whose figure table doc/figures.tcl generates), the crossing runs and the design review |
+| doc/ | The leaf datasheet (doc/leaves.rst, whose figure table doc/figures.tcl generates), the converter datasheet (doc/converter_2to1.rst, whose table doc/spec_table.tcl generates), the crossing runs and the design review |
 
 ## Leaves
 
@@ -82,3 +84,17 @@ The plate drivers make CLKB from CLK, PA from CLK and PB from CLKB. PA and PB ar
 `tiler::booster` places the drivers left of the MIM array and the pair right of it. The array holds N1 over PA, N2 over PB and the VBOOST hold capacitor over VSS, one row of three units each. The pfets sit in an n-well of their own whose ring is tied to VBOOST. The booster bench (benches/booster.sp) gives VBOOST with and without a 20 nA load and the VBB current at every corner, as stretch rows of the leaf sign-off.
 
 A block reaches the spines of a MIM array from outside the dummy ring with `tiler::mim_reach`. A point left of the ring reaches a bottom-plate spine in metal2 under the ring, and a point right of it a top-plate spine in metal5 over the ring. `tiler::mim_tie` joins the ring itself to a point beside it in metal4. Both keep their via stacks at least `tiler::mim_clearance` (1.93 um) from the ring, and a route to a higher row must start further from the array, so that its metal2 leg crosses no other route.
+
+## 2:1 converter
+
+The converter is signed off by `signoff run signoff/converter_2to1.toml`. Until it is tiled, every row of its specification is judged on the schematic and stays open in signoff/pending, and doc/converter_2to1.rst gives the schematic figures, the benches and the output-resistance model.
+
+| Bench | Deck | Conditions |
+|---|---|---|
+| unloaded | benches/converter_unloaded.sp | no load, CLK at 250 kHz |
+| loaded | benches/converter_loaded.sp | 200 nA, CLK at 250 kHz |
+| heavy | benches/converter_heavy.sp | 2 uA, CLK at 2.5 MHz |
+| rout | benches/rout.tcl | a command bench: the block at 25 kHz and at a fast clock chosen for each corner, against model/rout.tcl |
+
+Every bench starts cold, with VBB ramped from 0 V over 2 us and every node at 0 V. A load is ramped in over ten clock periods from the fifth, because a load drawn while VOUT is still at ground pulls VOUT below ground, where the VBOOST domain cannot start.
+
