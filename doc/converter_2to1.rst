@@ -1,0 +1,253 @@
+2:1 converter
+=============
+
+The converter is a two-phase series-parallel switched-capacitor stage that makes VOUT, about half of VBB, from the 1.0 V backup rail. In phase 1 the flying capacitor CFLY sits in series between VBB and VOUT, and in phase 2 it sits in parallel with the output capacitor COUT. The clock comes from outside and the block needs no bias current. This datasheet covers the schematic (blocks/converter_2to1/converter_2to1.spice). The block is not tiled yet, so every figure here comes from the schematic netlist, without wiring or bottom-plate capacitance.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Description
+   * - VBB
+     - supply
+     - backup rail, 1.0 V nominal, 0.9 V to 1.1 V
+   * - VSS
+     - ground
+     - substrate and return
+   * - CLK
+     - input
+     - clock, 0 V to VBB, 50 % duty, 250 kHz nominal
+   * - VOUT
+     - output
+     - VBB/2 less the drop across the output resistance
+
+VBOOST, TOP, BOT and the phase nets P1, P1B, P2 and P2B are named in the schematic, so that you can probe them in a testbench as ``v(xdut.vboost)``.
+
+Power stage
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Between
+     - On in
+     - Built from
+     - Gate swing
+   * - S1
+     - VBB and TOP
+     - phase 1
+     - one switch_p_finger (pfet_01v8_lvt, W 4.2 um, L 1 um), two driver pairs on VBB
+     - VBB to VSS
+   * - S2
+     - BOT and VOUT
+     - phase 1
+     - ten switch_n_finger (nfet_01v8_lvt, W 0.42 um, L 0.35 um), one driver pair on VBOOST
+     - VSS to VBOOST
+   * - S3
+     - TOP and VOUT
+     - phase 2
+     - ten switch_n_finger, one driver pair on VBOOST
+     - VSS to VBOOST
+   * - S4
+     - BOT and VSS
+     - phase 2
+     - ten switch_n_finger, one driver pair on VBB
+     - VSS to VBB
+
+CFLY is 48 mim_units with their bottom plates on BOT, and COUT is 48 mim_units with their bottom plates on VSS. At tt that is 9.89 pF each (206 fF a unit), and 8.64 pF at the low MIM corner.
+
+S1 is one finger of 4.2 um rather than ten, because pfet_01v8_lvt leaks 2.85 times as much in 0.42 um fingers (see the leaf datasheet). S1 has two driver pairs. One pair lifts its gate to 90 % of VBB in 43.7 ns at ss_cold, longer than the dead time, and two pairs do it in 22.8 ns (``studies/run.sh s1_drive.sp ss -40``). The two pairs take 2.6 fC on their input at tt, 0.12 of the 21.8 fC that S1's gate takes in switch_p_ring, within the quarter that the plan allows.
+
+Clock path and gate drive
+-------------------------
+
+CLK drives the non-overlap generator, which makes P1 (phase 1) while CLK is high and P2 while it is low, with a dead time at each edge, and their complements P1B and P2B. Every logic device is nfet_01v8 or pfet_01v8 at L 0.25 um.
+
+* S1's drivers take P1, and S4's driver takes P2B. Both run from VBB.
+* S2 and S3 are driven from VBOOST through a level shifter each. Each shifter takes the complement of its phase (P1B for S2, P2B for S3), because its output rises fast and falls slowly, so the switch turns off fast and on slowly.
+* The gate booster makes VBOOST, about VBB + VOUT. Three plate drivers on VBB swing PA from CLK and PB from an inverted CLK. The flying capacitors are five mim_units from N1 to PA and five from N2 to PB, and the hold capacitor is two mim_units from VBOOST to VSS.
+* Two switch_p fingers with gate, source and n-well on VOUT and drain on VSS sink the leakage of S1 while CLK is stopped.
+
+The booster's flying capacitors were set at five units a side by VBOOST in the loaded bench at tt: three units gave 1.440 V, four gave 1.450 V, five give 1.455 V and six gave 1.459 V. Each unit costs its bottom-plate charge every period, so the count is not raised further before the extracted figures are known.
+
+Testbenches
+-----------
+
+Every bench instantiates the block by name, drives CLK from an ideal pulse source and loads VOUT with an ideal current sink, with no capacitance outside the block. It starts cold: VBB is ramped from 0 V to ``{vdd}`` over 2 us with every node at 0 V, and CLK starts at 2 us. Means are taken over whole clock periods after 40 periods of start-up, so a block that has not reached its loaded output within 40 periods fails its rows. Efficiency is the output power over the mean VBB power plus the mean power of the CLK source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - Load and clock
+     - Prints
+     - One-core time
+   * - unloaded
+     - benches/converter_unloaded.sp
+     - none, 250 kHz
+     - vout_v, iin_na, vboost_v
+     - 8.7 s to 10.2 s
+   * - loaded
+     - benches/converter_loaded.sp
+     - 200 nA, 250 kHz
+     - vout_v, efficiency_pct, ripple_mv, vboost_v, iin_na, dead_rise_ns, dead_fall_ns
+     - 8.8 s to 10.1 s
+   * - heavy
+     - benches/converter_heavy.sp
+     - 2 uA, 2.5 MHz
+     - vout_v, efficiency_pct, vboost_v, iin_na
+     - 9.2 s to 10.2 s
+   * - rout
+     - benches/rout.tcl
+     - a load step at 25 kHz and at a fast clock
+     - ssl_ratio, fsl_ratio, and the figures behind them
+     - 24.9 s to 30.4 s
+
+The times are wall times of ``taskset -c N signoff sim signoff/converter_2to1.toml BENCH --corner C --schematic --samples 0`` at each of the five corners, one run at a time on each core. Every bench stays under the 60 s limit for one core, and rout under its 3 minutes.
+
+The load is ramped in over ten clock periods from the fifth, once VOUT has left ground. A current sink that draws its full current from the start pulls VOUT below ground before the first phases have charged it. VBOOST, about VBB + VOUT, then stays below the level at which the level shifters switch, S2 and S3 never turn on, and the block stays at about -0.4 V. The heavy bench showed this at ss_cold with 2 uA drawn from 1 us after the clock started. A load that draws no current until its supply is up does not meet this case.
+
+Results on the schematic
+------------------------
+
+The table gives every row at every corner, with its margin to the limit in parentheses. It comes from ``signoff run signoff/converter_2to1.toml`` at commit 7863b7d, and doc/spec_table.tcl writes it from that run's values table. Every locked row is met on the schematic and stays open in signoff/pending until the block is tiled. The stretch row ``ripple`` is missed at three corners, and the stopped rows have no bench yet.
+
+.. include:: converter_2to1_figures.rst
+
+The margins that the design review asks for, from the same run:
+
+* At fs_hot, the worst corner for leakage: VOUT 0.4979 V with no load (7.9 mV above the 0.49 V limit), 0.4866 V at 200 nA (26.6 mV), 0.4804 V in the heavy bench (20.4 mV), efficiency 61.75 % (16.75 points over 45 %), and a no-load current of 57.3 nA (92.7 nA under 150 nA).
+* Efficiency at tt is 73.52 %, 18.5 points over the 55 % limit, against the 10 points that the review asks for. Over the 8 mismatch samples it lies between 72.77 % and 73.81 %.
+* VBOOST in the loaded bench at tt is 1.455 V, 5 mV over the 1.45 V that the review asks for. It is 1.442 V at ss_cold.
+* Dead time between the phase nets, at half of VBB, in the loaded bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK rising
+     - CLK falling
+   * - tt
+     - 4.6 ns
+     - 3.2 ns
+   * - ss_cold
+     - 24.7 ns
+     - 21.8 ns
+   * - ff_hot
+     - 2.4 ns
+     - 1.8 ns
+   * - sf_hot
+     - 4.6 ns
+     - 3.1 ns
+   * - fs_hot
+     - 2.1 ns
+     - 1.9 ns
+
+These are shorter than in nonoverlap_ring (10.1 ns at tt, 59.0 ns at ss_cold), whose bench loads every output with 5 fF and whose figures include its wiring. The loaded bench's 50 ns step limit leaves them uncertain by about 0.2 ns, which a run at a 0.5 ns step limit at tt showed (4.4 ns and 3.4 ns).
+
+The ripple stretch row is missed at ss_cold, ff_hot and fs_hot (22.6 mV to 24.2 mV against 20 mV) and met at tt and sf_hot.
+
+Output resistance
+-----------------
+
+model/rout.tcl gives the output resistance from CFLY, COUT, the parasitic capacitance on TOP and BOT, the four switch resistances, the dead time and the clock:
+
+* the slow-switching limit with a finite COUT, R_SSL = (1/(4 fclk)) (1/CFLY - 1/(CFLY + COUT)), which is half of 1/(4 fclk CFLY) when COUT equals CFLY;
+* the fast-switching limit, R_FSL = (R1 + R2 + R3 + R4) / (4 D), where D = 0.5 - fclk tdead is each phase's share of the period and tdead the mean of the two dead times;
+* their sum, divided by 1 + R cbot fclk for the charge that the parasitic capacitance takes from VOUT each period.
+
+The limits are added rather than combined as the root of their sum of squares. studies/rout_periodic.py solves the stage with ideal switches exactly over a period. With COUT equal to CFLY the exact value lies between the two forms and nearer the sum, because a finite COUT adds about 0.75 (R1 + R2 + R3 + R4)/2 even when every phase settles fully. At the fast points below the exact value is 0.88 to 0.93 of the sum and 1.17 to 1.22 of the root of the sum of squares.
+
+benches/rout.tcl takes CFLY and COUT from the netlist, with each MIM size's capacitance measured at the corner by an AC run of the kit model, and adds any wiring capacitance between the same nets. It runs the block from a cold start for 10 periods at 250 kHz, and then at the run's own clock with a load step (50 nA to 100 nA at 25 kHz, 1 uA to 3 uA at the fast clock), and takes the resistance as the difference of the mean VOUT over the step. The fast clock is the lowest of 2.5, 3.15, 4, 5, 6.3, 8 and 10 MHz at which the model's slow part is under a third of the total. A block started cold at a few MHz never lifts VBOOST at ss_cold, which is why each run starts at 250 kHz. The switch resistances come from an operating point of the switch leaves' schematics, as many fingers as the netlist holds, at the mean VOUT and VBOOST of each transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R1 to R4 (kohm)
+     - tdead
+     - Fast clock
+     - Slow, simulated over model
+     - Fast, simulated over model
+     - Fast, exact ideal
+   * - tt
+     - 7.25, 1.12, 1.12, 0.82
+     - 3.9 ns
+     - 5 MHz
+     - 530.9 / 510.7 = 1.040
+     - 7.19 / 7.89 = 0.911
+     - 6.94
+   * - ss_cold
+     - 9.26, 2.07, 2.07, 0.82
+     - 23.8 ns
+     - 4 MHz
+     - 613.3 / 585.2 = 1.048
+     - 12.55 / 12.39 = 1.013
+     - 11.53
+   * - ff_hot
+     - 6.49, 1.02, 1.02, 0.79
+     - 2.1 ns
+     - 6.3 MHz
+     - 600.8 / 583.5 = 1.030
+     - 6.32 / 7.08 = 0.892
+     - 6.19
+   * - sf_hot
+     - 8.95, 1.11, 1.11, 0.86
+     - 3.9 ns
+     - 5 MHz
+     - 533.6 / 511.6 = 1.043
+     - 8.10 / 8.79 = 0.922
+     - 7.76
+   * - fs_hot
+     - 6.31, 1.51, 1.51, 1.12
+     - 2.0 ns
+     - 5 MHz
+     - 534.0 / 510.9 = 1.045
+     - 6.97 / 7.85 = 0.887
+     - 6.80
+
+Both ratios lie in their windows (0.85 to 1.15 slow, 0.75 to 1.33 fast) at every corner. The simulated fast resistance is 2 % to 4 % over the exact ideal-switch value at tt, ff_hot, sf_hot and fs_hot, and 9 % over it at ss_cold, where the gates take a visible part of the shortened phases. The simulated slow resistance is about 4 % over both the model and the exact value, which the ideal-switch solution does not explain. A run at reltol 1e-4 at tt gave 534.3 kohm against 530.9 kohm, so it is not the integration error. R2 and R3 at ss_cold are twice their tt value because VBOOST falls to about 1.3 V at 4 MHz with 3 uA drawn.
+
+The model's tests (tests/rout_model.test) check a hand-calculated point, both ideal limits, CFLY and COUT in either order, a value just outside each valid range, and missing or garbled input. The bench's tests (tests/rout_bench.test) check its netlist reading and compare its MIM capacitance with the kit model's 2 fF/um\ :sup:`2` on (W + 0.15 um)(L + 0.15 um) (206.045 fF a unit, exact) and its S2 resistance with the plan's 4.0 kohm for 1 um, scaled to 0.952 kohm (0.993 kohm, 4.3 % over).
+
+Switch width cut to a tenth
+---------------------------
+
+tests/faults/switch_width_tenth.patch cuts S2, S3 and S4 to one finger each and S1 to one 0.42 um finger. It is the [[fault]] entry ``switch_width_tenth`` of signoff/converter_2to1.toml, which passes in the run above, so the patched schematic fails spec:vout_heavy. On a copy of the project with the patch applied, ``signoff sim signoff/converter_2to1.toml heavy --schematic --samples 0`` gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full switches
+     - A tenth of the width
+   * - tt
+     - 0.4806 V
+     - 0.3794 V
+   * - ss_cold
+     - 0.4731 V
+     - -0.4447 V
+   * - ff_hot
+     - 0.4799 V
+     - 0.4030 V
+   * - sf_hot
+     - 0.4791 V
+     - 0.3383 V
+   * - fs_hot
+     - 0.4804 V
+     - 0.3891 V
+
+At ss_cold the cut block never starts, and stays at the state described under Testbenches. The floorplan script's half of the patch waits on the tiled block.
+
+Open points
+-----------
+
+* The dummy strips of the MIM ring are not in the schematic yet, because their count follows from the floorplan. Both plates of every strip are on VSS.
+* The stopped-clock rows (``stopped_output`` and ``stopped_restart``) are in signoff/converter_2to1.toml, and their bench is not written yet.
+* A cold start at 4 MHz or more never lifts VBOOST at ss_cold, so the block must start at a clock of a few hundred kHz. The heavy bench starts cold at 2.5 MHz and passes at every corner.
