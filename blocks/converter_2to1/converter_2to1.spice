@@ -60,7 +60,7 @@ XS4F8 VSS G4 BOT VSS switch_n_finger
 XS4F9 VSS G4 BOT VSS switch_n_finger
 XS4F10 VSS G4 BOT VSS switch_n_finger
 
-* Gate booster: plate drivers, cross-coupled pair, flying and hold capacitors
+* Gate booster: plate drivers, cross-coupled pair and flying capacitors
 XBD1N CLK BCLKB VSS switch_driver_n
 XBD1P CLK BCLKB VBB switch_driver_p
 XBD2N BCLKB PB VSS switch_driver_n
@@ -74,13 +74,13 @@ XCA2 N1 PA mim_unit
 XCA3 N1 PA mim_unit
 XCA4 N1 PA mim_unit
 XCA5 N1 PA mim_unit
+XCA6 N1 PA mim_unit
 XCB1 N2 PB mim_unit
 XCB2 N2 PB mim_unit
 XCB3 N2 PB mim_unit
 XCB4 N2 PB mim_unit
 XCB5 N2 PB mim_unit
-XCH1 VBOOST VSS mim_unit
-XCH2 VBOOST VSS mim_unit
+XCB6 N2 PB mim_unit
 
 * Stopped-clock sink, two off fingers from VOUT to VSS
 XR1 VOUT VOUT VSS VOUT switch_p_finger
