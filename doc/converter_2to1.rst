@@ -70,10 +70,44 @@ CLK drives the non-overlap generator, which makes P1 (phase 1) while CLK is high
 
 * S1's drivers take P1, and S4's driver takes P2B. Both run from VBB.
 * S2 and S3 are driven from VBOOST through a level shifter each. Each shifter takes the complement of its phase (P1B for S2, P2B for S3), because its output rises fast and falls slowly, so the switch turns off fast and on slowly.
-* The gate booster makes VBOOST, about VBB + VOUT. Three plate drivers on VBB swing PA from CLK and PB from an inverted CLK. The flying capacitors are five mim_units from N1 to PA and five from N2 to PB, and the hold capacitor is two mim_units from VBOOST to VSS.
+* The gate booster makes VBOOST, about VBB + VOUT. Three plate drivers on VBB swing PA from CLK and PB from an inverted CLK. The flying capacitors are six mim_units from N1 to PA and six from N2 to PB. VBOOST has no hold capacitor of its own, because the flying capacitor that the booster's pfets connect to it holds it.
 * Two switch_p fingers with gate, source and n-well on VOUT and drain on VSS sink the leakage of S1 while CLK is stopped.
 
-The booster's flying capacitors were set at five units a side by VBOOST in the loaded bench at tt: three units gave 1.440 V, four gave 1.450 V, five give 1.455 V and six gave 1.459 V. Each unit costs its bottom-plate charge every period, so the count is not raised further before the extracted figures are known.
+The booster's capacitors were set by VBOOST in the loaded bench at tt and by the heavy bench's cold start at ss_cold. Each flying unit costs its bottom-plate charge every period once the block is extracted, so the count is kept low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flying units a side, hold units
+     - VBOOST, loaded, tt
+     - Efficiency, loaded, tt
+     - VOUT, heavy, ss_cold
+   * - 3, 3
+     - 1.440 V
+     - 73.67 %
+     -
+   * - 5, 2
+     - 1.455 V
+     - 73.52 %
+     - 0.4731 V
+   * - 6, 0
+     - 1.4605 V
+     - 74.54 %
+     - 0.4680 V
+   * - 6, 6
+     - 1.458 V
+     - 73.23 %
+     - does not start
+   * - 8, 0
+     - 1.465 V
+     - 74.51 %
+     - 0.4678 V
+   * - 8, 8
+     - 1.463 V
+     - 73.14 %
+     - does not start
+
+A hold capacitor lowers the efficiency and slows VBOOST's rise from a cold start. With six hold units VBOOST is still too low for the level shifters at ss_cold when the heavy bench's 2 uA arrives, so VOUT is pulled below ground and the block never starts, even with the load delayed by five more periods. Six flying units a side without a hold capacitor also fill two rows of a six-unit-wide array. The 5, 2 row is the schematic as first committed (run at commit 7863b7d) and the 6, 0 row the schematic now committed (commit a6581d3). The other rows come from the same decks with the capacitor lines changed in a copy of the netlist.
 
 Testbenches
 -----------
@@ -92,39 +126,40 @@ Every bench instantiates the block by name, drives CLK from an ideal pulse sourc
      - benches/converter_unloaded.sp
      - none, 250 kHz
      - vout_v, iin_na, vboost_v
-     - 8.7 s to 10.2 s
+     - 9.2 s to 13.0 s
    * - loaded
      - benches/converter_loaded.sp
      - 200 nA, 250 kHz
      - vout_v, efficiency_pct, ripple_mv, vboost_v, iin_na, dead_rise_ns, dead_fall_ns
-     - 8.8 s to 10.1 s
+     - 9.9 s to 12.2 s
    * - heavy
      - benches/converter_heavy.sp
      - 2 uA, 2.5 MHz
      - vout_v, efficiency_pct, vboost_v, iin_na
-     - 9.2 s to 10.2 s
+     - 9.2 s to 13.4 s
    * - rout
      - benches/rout.tcl
      - a load step at 25 kHz and at a fast clock
      - ssl_ratio, fsl_ratio, and the figures behind them
-     - 24.9 s to 30.4 s
+     - 25.5 s to 37.4 s
 
-The times are wall times of ``taskset -c N signoff sim signoff/converter_2to1.toml BENCH --corner C --schematic --samples 0`` at each of the five corners, one run at a time on each core. Every bench stays under the 60 s limit for one core, and rout under its 3 minutes.
+The times are wall times of ``taskset -c N signoff sim signoff/converter_2to1.toml BENCH --corner C --schematic --samples 0`` at each of the five corners, one run at a time on each of four cores while two other cores ran the CI. Every bench stays under the 60 s limit for one core, and rout under its 3 minutes.
 
 The load is ramped in over ten clock periods from the fifth, once VOUT has left ground. A current sink that draws its full current from the start pulls VOUT below ground before the first phases have charged it. VBOOST, about VBB + VOUT, then stays below the level at which the level shifters switch, S2 and S3 never turn on, and the block stays at about -0.4 V. The heavy bench showed this at ss_cold with 2 uA drawn from 1 us after the clock started. A load that draws no current until its supply is up does not meet this case.
 
 Results on the schematic
 ------------------------
 
-The table gives every row at every corner, with its margin to the limit in parentheses. It comes from ``signoff run signoff/converter_2to1.toml`` at commit 7863b7d, and doc/spec_table.tcl writes it from that run's values table. Every locked row is met on the schematic and stays open in signoff/pending until the block is tiled. The stretch row ``ripple`` is missed at three corners, and the stopped rows have no bench yet.
+The table gives every row at every corner, with its margin to the limit in parentheses. It comes from ``signoff run signoff/converter_2to1.toml`` at commit a6581d3, and doc/spec_table.tcl writes it from that run's values table. Every locked row is met on the schematic and stays open in signoff/pending until the block is tiled. The stretch row ``ripple`` is missed at every corner, and the stopped rows have no bench yet.
 
 .. include:: converter_2to1_figures.rst
 
 The margins that the design review asks for, from the same run:
 
-* At fs_hot, the worst corner for leakage: VOUT 0.4979 V with no load (7.9 mV above the 0.49 V limit), 0.4866 V at 200 nA (26.6 mV), 0.4804 V in the heavy bench (20.4 mV), efficiency 61.75 % (16.75 points over 45 %), and a no-load current of 57.3 nA (92.7 nA under 150 nA).
-* Efficiency at tt is 73.52 %, 18.5 points over the 55 % limit, against the 10 points that the review asks for. Over the 8 mismatch samples it lies between 72.77 % and 73.81 %.
-* VBOOST in the loaded bench at tt is 1.455 V, 5 mV over the 1.45 V that the review asks for. It is 1.442 V at ss_cold.
+* At fs_hot, the worst corner for leakage: VOUT 0.4982 V with no load (8.2 mV above the 0.49 V limit), 0.4867 V at 200 nA (26.7 mV), 0.4807 V in the heavy bench (20.7 mV), efficiency 62.64 % (17.6 points over 45 %), and a no-load current of 55.3 nA (94.7 nA under 150 nA).
+* Efficiency at tt is 74.54 %, 19.5 points over the 55 % limit, against the 10 points that the review asks for. Over the 8 mismatch samples it lies between 73.56 % and 74.41 %.
+* VBOOST in the loaded bench at tt is 1.4605 V, 10.5 mV over the 1.45 V that the review asks for. It is 1.443 V at ss_cold.
+* The heavy bench at ss_cold has the least margin of any row, 0.4680 V against 0.46 V, because VBOOST falls to 1.325 V there at 2.5 MHz and S2 and S3 conduct less.
 * Dead time between the phase nets, at half of VBB, in the loaded bench:
 
 .. list-table::
@@ -134,24 +169,24 @@ The margins that the design review asks for, from the same run:
      - CLK rising
      - CLK falling
    * - tt
-     - 4.6 ns
+     - 4.5 ns
      - 3.2 ns
    * - ss_cold
-     - 24.7 ns
-     - 21.8 ns
+     - 23.9 ns
+     - 20.1 ns
    * - ff_hot
      - 2.4 ns
      - 1.8 ns
    * - sf_hot
-     - 4.6 ns
-     - 3.1 ns
+     - 4.7 ns
+     - 3.2 ns
    * - fs_hot
-     - 2.1 ns
+     - 2.2 ns
      - 1.9 ns
 
-These are shorter than in nonoverlap_ring (10.1 ns at tt, 59.0 ns at ss_cold), whose bench loads every output with 5 fF and whose figures include its wiring. The loaded bench's 50 ns step limit leaves them uncertain by about 0.2 ns, which a run at a 0.5 ns step limit at tt showed (4.4 ns and 3.4 ns).
+These are shorter than in nonoverlap_ring (10.1 ns at tt, 59.0 ns at ss_cold), whose bench loads every output with 5 fF and whose figures include its wiring. The loaded bench's 50 ns step limit leaves them uncertain by about 0.2 ns, which a run of the first schematic at a 0.5 ns step limit at tt showed (4.4 ns and 3.4 ns against 4.6 ns and 3.2 ns).
 
-The ripple stretch row is missed at ss_cold, ff_hot and fs_hot (22.6 mV to 24.2 mV against 20 mV) and met at tt and sf_hot.
+The ripple stretch row is missed at every corner, with 20.6 mV to 24.4 mV against 20 mV. A higher clock would meet it at the cost of efficiency, which is left until the extracted figures are known.
 
 Output resistance
 -----------------
@@ -162,7 +197,7 @@ model/rout.tcl gives the output resistance from CFLY, COUT, the parasitic capaci
 * the fast-switching limit, R_FSL = (R1 + R2 + R3 + R4) / (4 D), where D = 0.5 - fclk tdead is each phase's share of the period and tdead the mean of the two dead times;
 * their sum, divided by 1 + R cbot fclk for the charge that the parasitic capacitance takes from VOUT each period.
 
-The limits are added rather than combined as the root of their sum of squares. studies/rout_periodic.py solves the stage with ideal switches exactly over a period. With COUT equal to CFLY the exact value lies between the two forms and nearer the sum, because a finite COUT adds about 0.75 (R1 + R2 + R3 + R4)/2 even when every phase settles fully. At the fast points below the exact value is 0.88 to 0.93 of the sum and 1.17 to 1.22 of the root of the sum of squares.
+The limits are added rather than combined as the root of their sum of squares. studies/rout_periodic.py solves the stage with ideal switches exactly over a period. With COUT equal to CFLY the exact value lies between the two forms and nearer the sum, because a finite COUT adds about 0.75 (R1 + R2 + R3 + R4)/2 even when every phase settles fully. At the fast points below the exact value is 0.87 to 0.91 of the sum and 1.15 to 1.17 of the root of the sum of squares.
 
 benches/rout.tcl takes CFLY and COUT from the netlist, with each MIM size's capacitance measured at the corner by an AC run of the kit model, and adds any wiring capacitance between the same nets. It runs the block from a cold start for 10 periods at 250 kHz, and then at the run's own clock with a load step (50 nA to 100 nA at 25 kHz, 1 uA to 3 uA at the fast clock), and takes the resistance as the difference of the mean VOUT over the step. The fast clock is the lowest of 2.5, 3.15, 4, 5, 6.3, 8 and 10 MHz at which the model's slow part is under a third of the total. A block started cold at a few MHz never lifts VBOOST at ss_cold, which is why each run starts at 250 kHz. The switch resistances come from an operating point of the switch leaves' schematics, as many fingers as the netlist holds, at the mean VOUT and VBOOST of each transient.
 
@@ -177,42 +212,42 @@ benches/rout.tcl takes CFLY and COUT from the netlist, with each MIM size's capa
      - Fast, simulated over model
      - Fast, exact ideal
    * - tt
-     - 7.25, 1.12, 1.12, 0.82
+     - 7.25, 1.15, 1.15, 0.82
      - 3.9 ns
      - 5 MHz
-     - 530.9 / 510.7 = 1.040
-     - 7.19 / 7.89 = 0.911
-     - 6.94
+     - 536.1 / 510.7 = 1.050
+     - 7.47 / 7.93 = 0.942
+     - 6.97
    * - ss_cold
-     - 9.26, 2.07, 2.07, 0.82
-     - 23.8 ns
+     - 9.26, 3.47, 3.47, 0.82
+     - 22.5 ns
      - 4 MHz
-     - 613.3 / 585.2 = 1.048
-     - 12.55 / 12.39 = 1.013
-     - 11.53
+     - 629.8 / 585.1 = 1.076
+     - 15.95 / 13.99 = 1.140
+     - 12.74
    * - ff_hot
-     - 6.49, 1.02, 1.02, 0.79
+     - 6.49, 1.03, 1.03, 0.79
      - 2.1 ns
      - 6.3 MHz
-     - 600.8 / 583.5 = 1.030
-     - 6.32 / 7.08 = 0.892
-     - 6.19
+     - 611.9 / 583.5 = 1.049
+     - 6.47 / 7.09 = 0.913
+     - 6.20
    * - sf_hot
-     - 8.95, 1.11, 1.11, 0.86
+     - 8.95, 1.16, 1.16, 0.86
      - 3.9 ns
      - 5 MHz
-     - 533.6 / 511.6 = 1.043
-     - 8.10 / 8.79 = 0.922
-     - 7.76
+     - 537.9 / 511.6 = 1.052
+     - 8.44 / 8.83 = 0.956
+     - 7.80
    * - fs_hot
      - 6.31, 1.51, 1.51, 1.12
      - 2.0 ns
      - 5 MHz
-     - 534.0 / 510.9 = 1.045
-     - 6.97 / 7.85 = 0.887
+     - 532.4 / 510.9 = 1.042
+     - 7.11 / 7.86 = 0.905
      - 6.80
 
-Both ratios lie in their windows (0.85 to 1.15 slow, 0.75 to 1.33 fast) at every corner. The simulated fast resistance is 2 % to 4 % over the exact ideal-switch value at tt, ff_hot, sf_hot and fs_hot, and 9 % over it at ss_cold, where the gates take a visible part of the shortened phases. The simulated slow resistance is about 4 % over both the model and the exact value, which the ideal-switch solution does not explain. A run at reltol 1e-4 at tt gave 534.3 kohm against 530.9 kohm, so it is not the integration error. R2 and R3 at ss_cold are twice their tt value because VBOOST falls to about 1.3 V at 4 MHz with 3 uA drawn.
+Both ratios lie in their windows (0.85 to 1.15 slow, 0.75 to 1.33 fast) at every corner. The simulated fast resistance is 4 % to 8 % over the exact ideal-switch value at tt, ff_hot, sf_hot and fs_hot, and 25 % over it at ss_cold, where the gates take a visible part of the shortened phases. The simulated slow resistance is 4 % to 8 % over both the model and the exact value, which the ideal-switch solution does not explain. On the first schematic a run at reltol 1e-4 at tt gave 534.3 kohm against 530.9 kohm, so it is not the integration error. R2 and R3 at ss_cold are three times their tt value, because VBOOST falls to 1.25 V at 4 MHz with 3 uA drawn.
 
 The model's tests (tests/rout_model.test) check a hand-calculated point, both ideal limits, CFLY and COUT in either order, a value just outside each valid range, and missing or garbled input. The bench's tests (tests/rout_bench.test) check its netlist reading and compare its MIM capacitance with the kit model's 2 fF/um\ :sup:`2` on (W + 0.15 um)(L + 0.15 um) (206.045 fF a unit, exact) and its S2 resistance with the plan's 4.0 kohm for 1 um, scaled to 0.952 kohm (0.993 kohm, 4.3 % over).
 
@@ -228,20 +263,20 @@ tests/faults/switch_width_tenth.patch cuts S2, S3 and S4 to one finger each and 
      - Full switches
      - A tenth of the width
    * - tt
-     - 0.4806 V
-     - 0.3794 V
-   * - ss_cold
-     - 0.4731 V
-     - -0.4447 V
-   * - ff_hot
      - 0.4799 V
-     - 0.4030 V
+     - 0.3805 V
+   * - ss_cold
+     - 0.4680 V
+     - -0.4302 V
+   * - ff_hot
+     - 0.4795 V
+     - 0.4035 V
    * - sf_hot
-     - 0.4791 V
-     - 0.3383 V
+     - 0.4781 V
+     - 0.3386 V
    * - fs_hot
-     - 0.4804 V
-     - 0.3891 V
+     - 0.4807 V
+     - 0.3898 V
 
 At ss_cold the cut block never starts, and stays at the state described under Testbenches. The floorplan script's half of the patch waits on the tiled block.
 

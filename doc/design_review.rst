@@ -3,7 +3,7 @@ Design review
 
 This is the project's copy of the design review of the 2:1 converter plan. Each row gives the failing case that the review found, its severity, the fix in the plan, and the test or run that covers it here. Rows 8, 10 and 11 are covered by the leaf library, and the leaf part of rows 3, 7 and 9 by the clock-path leaves. The converter's schematic covers its part of rows 2, 3, 4, 6, 7, 9 and 11. What is left of each row waits on the tiled block and is named in the row.
 
-The leaf figures quoted below come from ``signoff run signoff/leaves.toml`` on the leaf library as committed with this table. The converter figures come from ``signoff run signoff/converter_2to1.toml`` at commit 7863b7d, which judges every row on the schematic (doc/converter_2to1.rst), unless a row names another run.
+The leaf figures quoted below come from ``signoff run signoff/leaves.toml`` on the leaf library as committed with this table. The converter figures come from ``signoff run signoff/converter_2to1.toml`` at commit a6581d3, which judges every row on the schematic (doc/converter_2to1.rst), unless a row names another run.
 
 Findings
 --------
@@ -26,17 +26,17 @@ Findings
      - A switch cut to a tenth of its width has no model bin, or moves no row.
      - high, a required fault fails
      - Ten fingers of 0.42 um or more per switch, and a locked ``vout_heavy`` row that the fault moves.
-     - switch_n_finger is one 0.42 um finger, so that the n switches can be cut to a tenth of their fingers. switch_p_finger is one finger of 4.2 um (see the leaf changes below), so S1 cannot be cut to a tenth of its fingers, so the fault cuts it to one finger of 0.42 um, as the plan's fault table allows. tests/faults/switch_width_tenth.patch does this on the converter's schematic, and the [[fault]] entry ``switch_width_tenth`` passes: the heavy bench gives 0.338 V to 0.403 V at tt, ff_hot, sf_hot and fs_hot with the cut switches, and the block never starts at ss_cold, against 0.473 V to 0.481 V with the full switches. The patch's floorplan half waits on the tiled block, so ``unbuilt:fault:switch_width_tenth`` stays in signoff/pending.
+     - switch_n_finger is one 0.42 um finger, so that the n switches can be cut to a tenth of their fingers. switch_p_finger is one finger of 4.2 um (see the leaf changes below), so S1 cannot be cut to a tenth of its fingers, so the fault cuts it to one finger of 0.42 um, as the plan's fault table allows. tests/faults/switch_width_tenth.patch does this on the converter's schematic, and the [[fault]] entry ``switch_width_tenth`` passes: the heavy bench gives 0.339 V to 0.404 V at tt, ff_hot, sf_hot and fs_hot with the cut switches, and the block never starts at ss_cold, against 0.468 V to 0.481 V with the full switches. The patch's floorplan half waits on the tiled block, so ``unbuilt:fault:switch_width_tenth`` stays in signoff/pending.
    * - 3
      - Leakage was budgeted at ff 85 C, while fs 85 C is worse for pfet_01v8_lvt.
      - high where L stays short
      - Every pfet_01v8_lvt that can be off with voltage across it is 1 um long or more, and budgets are given at fs 85 C.
-     - switch_p is 1 um long. ``spec:switch_p_off_leakage`` gives 16.0 nA at fs_hot against 25 nA, and the stretch row ``switch_p_off_leakage_1v0`` 19.4 nA with 1.0 V across. The n switch leaks at most 0.28 nA with 1.0 V across, at sf_hot. The logic leaves use pfet_01v8 at L 0.25 um, and the level shifter draws at most 166 pA from VBOOST in either static state, at fs_hot. Every leakage figure is printed at every corner in doc/leaves.rst. On the converter's schematic at fs_hot the no-load current is 57.3 nA against 150 nA and the efficiency 61.75 % against 45 %, with the two replica fingers on VOUT. The rows on the extracted block complete the row.
+     - switch_p is 1 um long. ``spec:switch_p_off_leakage`` gives 16.0 nA at fs_hot against 25 nA, and the stretch row ``switch_p_off_leakage_1v0`` 19.4 nA with 1.0 V across. The n switch leaks at most 0.28 nA with 1.0 V across, at sf_hot. The logic leaves use pfet_01v8 at L 0.25 um, and the level shifter draws at most 166 pA from VBOOST in either static state, at fs_hot. Every leakage figure is printed at every corner in doc/leaves.rst. On the converter's schematic at fs_hot the no-load current is 55.3 nA against 150 nA and the efficiency 62.64 % against 45 %, with the two replica fingers on VOUT. The rows on the extracted block complete the row.
    * - 4
      - CI time with extracted parasitics exceeds the plan.
      - medium
      - Each bench run at most 60 s on one core, and a timed run on two cores is recorded.
-     - Each converter bench takes 8.7 s to 10.2 s on one core at any corner on the schematic, and the rout command bench 24.9 s to 30.4 s (doc/converter_2to1.rst). The whole converter run takes 74 s on eight cores. The extracted benches and a timed two-core run wait on the tiled block. The leaf sign-off takes well under a minute.
+     - Each converter bench takes 9.2 s to 13.4 s on one core at any corner on the schematic, and the rout command bench 25.5 s to 37.4 s (doc/converter_2to1.rst). The whole converter run takes 91 s on six cores. The extracted benches and a timed two-core run wait on the tiled block. The leaf sign-off takes well under a minute.
    * - 5
      - The ripple formula reads low against the deck.
      - low, stretch row
@@ -46,12 +46,12 @@ Findings
      - The rout bench cannot read the switch resistances from the extracted block.
      - high
      - A command bench that biases each switch leaf's schematic in its on state.
-     - benches/rout.tcl biases the switch leaves' schematics at an operating point with the VOUT and VBOOST of each transient, reads CFLY and COUT from the netlist, and times the dead time on the phase nets. On the schematic ``ssl_ratio`` is 1.030 to 1.048 and ``fsl_ratio`` 0.887 to 1.013 at the five corners, with R1 to R4 printed beside them. The rows on the extracted block complete the row.
+     - benches/rout.tcl biases the switch leaves' schematics at an operating point with the VOUT and VBOOST of each transient, reads CFLY and COUT from the netlist, and times the dead time on the phase nets. On the schematic ``ssl_ratio`` is 1.042 to 1.076 and ``fsl_ratio`` 0.905 to 1.140 at the five corners, with R1 to R4 printed beside them. The rows on the extracted block complete the row.
    * - 7
      - VBOOST-domain PMOS inside a VBB n-well ring short VBOOST to VBB.
      - high
      - The VBOOST group gets its own n-well and n-tap ring on VBOOST.
-     - The switch test cells already tie each n-tap ring to the driver's own supply pin VDRV, apart from every other net, and their lvs passes. In booster_ring the booster's pfets sit in an n-well of their own whose ring is tied to VBOOST, and the plate drivers' n-tap ring is tied to VBB. In level_shifter_ring the shifter's pull-up half sits in an n-tap ring tied to VBOOST, apart from the pull-down half's p-tap ring on VSS. Both lvs runs pass with VBOOST and VBB as separate nets. In the converter's loaded bench VBOOST is 1.455 V at tt on the schematic, with five flying units a side. The converter's lvs and the same probe after extraction close the row.
+     - The switch test cells already tie each n-tap ring to the driver's own supply pin VDRV, apart from every other net, and their lvs passes. In booster_ring the booster's pfets sit in an n-well of their own whose ring is tied to VBOOST, and the plate drivers' n-tap ring is tied to VBB. In level_shifter_ring the shifter's pull-up half sits in an n-tap ring tied to VBOOST, apart from the pull-down half's p-tap ring on VSS. Both lvs runs pass with VBOOST and VBB as separate nets. In the converter's loaded bench VBOOST is 1.4605 V at tt on the schematic, with six flying units a side. The converter's lvs and the same probe after extraction close the row.
    * - 8
      - Transistor leaves without taps fail Magic's full DRC alone, and with taps of their own a removed ring breaks no rule.
      - high
@@ -61,7 +61,7 @@ Findings
      - Logic at L 0.5 um or on high-threshold devices is too slow at ss -40 C.
      - high
      - Logic, drivers, level shifters and booster use nfet_01v8 and pfet_01v8 at L 0.25 um.
-     - The switch drivers, the non-overlap generator, the level shifter and the booster are all nfet_01v8 and pfet_01v8 at L 0.25 um, with no high-threshold device. The dead time at each CLK edge and the delay from CLK to each phase are stretch rows at every corner: the dead time is 10.1 ns at tt, 59.0 ns at ss_cold and 4.8 ns at ff_hot. The crossing runs at ss -40 C with VBB 0.9 V and at fs 85 C with VBB 1.1 V are recorded in doc/crossings.rst. The generator still runs at ss -40 C and 0.9 V, with a dead time of 362 ns. In the converter's loaded bench on the schematic the dead time is 3.2 ns to 4.6 ns at tt and 21.8 ns to 24.7 ns at ss_cold, and every locked row holds at every corner. The extracted figures complete the row.
+     - The switch drivers, the non-overlap generator, the level shifter and the booster are all nfet_01v8 and pfet_01v8 at L 0.25 um, with no high-threshold device. The dead time at each CLK edge and the delay from CLK to each phase are stretch rows at every corner: the dead time is 10.1 ns at tt, 59.0 ns at ss_cold and 4.8 ns at ff_hot. The crossing runs at ss -40 C with VBB 0.9 V and at fs 85 C with VBB 1.1 V are recorded in doc/crossings.rst. The generator still runs at ss -40 C and 0.9 V, with a dead time of 362 ns. In the converter's loaded bench on the schematic the dead time is 3.2 ns to 4.5 ns at tt and 20.1 ns to 23.9 ns at ss_cold, and every locked row holds at every corner. The extracted figures complete the row.
    * - 10
      - Half the flying-cap units unwired gives the same layout if the top plates join by abutment.
      - medium
@@ -71,7 +71,7 @@ Findings
      - A minimum driver inside every 0.42 um finger doubles the gate-drive energy.
      - high
      - The driver is sized for the whole switch, with an input capacitance of at most a quarter of the switch's gate capacitance.
-     - One minimum inverter drives ten fingers. tests/drive.test checks the sizing at device level at every corner: with source and drain grounded and a 1.8 V swing, the driver's input charge is 0.165 to 0.175 of the fingers' gate charge, against a quarter. The stretch row ``switch_n_drive_ratio`` measures the ratio on the extracted switch_n_ring at the boosted S2 and S3 bias, with the test cell's wiring. It reads 0.27 to 0.28, above a quarter (see below). On the converter's schematic the efficiency at tt is 73.52 %, 18.5 points over the 55 % limit against the 10 points asked for. S1 has two driver pairs, whose input charge is 0.12 of its gate charge. The extracted efficiency completes the row.
+     - One minimum inverter drives ten fingers. tests/drive.test checks the sizing at device level at every corner: with source and drain grounded and a 1.8 V swing, the driver's input charge is 0.165 to 0.175 of the fingers' gate charge, against a quarter. The stretch row ``switch_n_drive_ratio`` measures the ratio on the extracted switch_n_ring at the boosted S2 and S3 bias, with the test cell's wiring. It reads 0.27 to 0.28, above a quarter (see below). On the converter's schematic the efficiency at tt is 74.54 %, 19.5 points over the 55 % limit against the 10 points asked for. S1 has two driver pairs, whose input charge is 0.12 of its gate charge. The extracted efficiency completes the row.
 
 Leaf changes
 ------------
