@@ -11,11 +11,9 @@ XLS2P P1B P1 X2 X2B L2 VBOOST level_shifter_p
 XLS3N P2B P2 X3 X3B L3 VSS level_shifter_n
 XLS3P P2B P2 X3 X3B L3 VBOOST level_shifter_p
 
-* S1, VBB to TOP in phase 1, two drivers on VBB
-XD1N1 P1 G1 VSS switch_driver_n
-XD1P1 P1 G1 VBB switch_driver_p
-XD1N2 P1 G1 VSS switch_driver_n
-XD1P2 P1 G1 VBB switch_driver_p
+* S1, VBB to TOP in phase 1, driver on VBB
+XD1N P1 G1 VSS switch_driver_n
+XD1P P1 G1 VBB switch_driver_p
 XS1 VBB G1 TOP VBB switch_p_finger
 
 * S2, BOT to VOUT in phase 1, driver on VBOOST
