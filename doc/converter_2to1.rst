@@ -41,7 +41,7 @@ Power stage
    * - S1
      - VBB and TOP
      - phase 1
-     - one switch_p_finger (pfet_01v8_lvt, W 4.2 um, L 1 um), two driver pairs on VBB
+     - one switch_p_finger (pfet_01v8_lvt, W 4.2 um, L 1 um), one driver pair on VBB
      - VBB to VSS
    * - S2
      - BOT and VOUT
@@ -61,7 +61,7 @@ Power stage
 
 CFLY is 48 mim_units with their bottom plates on BOT, and COUT is 48 mim_units with their bottom plates on VSS. At tt that is 9.89 pF each (206 fF a unit), and 8.64 pF at the low MIM corner.
 
-S1 is one finger of 4.2 um rather than ten, because pfet_01v8_lvt leaks 2.85 times as much in 0.42 um fingers (see the leaf datasheet). S1 has two driver pairs. One pair lifts its gate to 90 % of VBB in 43.7 ns at ss_cold, longer than the dead time, and two pairs do it in 22.8 ns (``studies/run.sh s1_drive.sp ss -40``). The two pairs take 2.6 fC on their input at tt, 0.12 of the 21.8 fC that S1's gate takes in switch_p_ring, within the quarter that the plan allows.
+S1 is one finger of 4.2 um rather than ten, because pfet_01v8_lvt leaks 2.85 times as much in 0.42 um fingers (see the leaf datasheet). S1 has one driver pair, like every switch. It lifts S1's gate to 90 % of VBB in 43.7 ns at ss_cold, against 22.8 ns for two pairs (``studies/run.sh s1_drive.sp ss -40``), which is longer than the dead time. The block loses nothing by it, because S3 turns on only after its level shifter and driver. With two pairs (commit a6581d3) the loaded efficiency was 75.54 % at ss_cold and the heavy VOUT 0.4680 V, and with one pair they are 76.35 % and 0.4678 V. One pair takes 1.3 fC on its input at tt, 0.06 of the 21.8 fC that S1's gate takes in switch_p_ring.
 
 Clock path and gate drive
 -------------------------
@@ -91,9 +91,9 @@ The booster's capacitors were set by VBOOST in the loaded bench at tt and by the
      - 73.52 %
      - 0.4731 V
    * - 6, 0
-     - 1.4605 V
-     - 74.54 %
-     - 0.4680 V
+     - 1.4600 V
+     - 74.56 %
+     - 0.4678 V
    * - 6, 6
      - 1.458 V
      - 73.23 %
@@ -107,7 +107,7 @@ The booster's capacitors were set by VBOOST in the loaded bench at tt and by the
      - 73.14 %
      - does not start
 
-A hold capacitor lowers the efficiency and slows VBOOST's rise from a cold start. With six hold units VBOOST is still too low for the level shifters at ss_cold when the heavy bench's 2 uA arrives, so VOUT is pulled below ground and the block never starts, even with the load delayed by five more periods. Six flying units a side without a hold capacitor also fill two rows of a six-unit-wide array. The 5, 2 row is the schematic as first committed (run at commit 7863b7d) and the 6, 0 row the schematic now committed (commit a6581d3). The other rows come from the same decks with the capacitor lines changed in a copy of the netlist.
+A hold capacitor lowers the efficiency and slows VBOOST's rise from a cold start. With six hold units VBOOST is still too low for the level shifters at ss_cold when the heavy bench's 2 uA arrives, so VOUT is pulled below ground and the block never starts, even with the load delayed by five more periods. Six flying units a side without a hold capacitor also fill two rows of a six-unit-wide array. The 5, 2 row is the schematic as first committed (run at commit 7863b7d) and the 6, 0 row the schematic now committed (commit a847269). The other rows come from the same decks with the capacitor lines changed in a copy of the netlist. Every row but the 6, 0 row had two driver pairs on S1, which moves the tt efficiency by under 0.1 point.
 
 Testbenches
 -----------
@@ -143,23 +143,23 @@ Every bench instantiates the block by name, drives CLK from an ideal pulse sourc
      - ssl_ratio, fsl_ratio, and the figures behind them
      - 25.5 s to 37.4 s
 
-The times are wall times of ``taskset -c N signoff sim signoff/converter_2to1.toml BENCH --corner C --schematic --samples 0`` at each of the five corners, one run at a time on each of four cores while two other cores ran the CI. Every bench stays under the 60 s limit for one core, and rout under its 3 minutes.
+The times are wall times, at commit a6581d3, of ``taskset -c N signoff sim signoff/converter_2to1.toml BENCH --corner C --schematic --samples 0`` at each of the five corners, one run at a time on each of four cores while two other cores ran the CI. Every bench stays under the 60 s limit for one core, and rout under its 3 minutes.
 
 The load is ramped in over ten clock periods from the fifth, once VOUT has left ground. A current sink that draws its full current from the start pulls VOUT below ground before the first phases have charged it. VBOOST, about VBB + VOUT, then stays below the level at which the level shifters switch, S2 and S3 never turn on, and the block stays at about -0.4 V. The heavy bench showed this at ss_cold with 2 uA drawn from 1 us after the clock started. A load that draws no current until its supply is up does not meet this case.
 
 Results on the schematic
 ------------------------
 
-The table gives every row at every corner, with its margin to the limit in parentheses. It comes from ``signoff run signoff/converter_2to1.toml`` at commit a6581d3, and doc/spec_table.tcl writes it from that run's values table. Every locked row is met on the schematic and stays open in signoff/pending until the block is tiled. The stretch row ``ripple`` is missed at every corner, and the stopped rows have no bench yet.
+The table gives every row at every corner, with its margin to the limit in parentheses. It comes from ``signoff run signoff/converter_2to1.toml`` at commit a847269, and doc/spec_table.tcl writes it from that run's values table. Every locked row is met on the schematic and stays open in signoff/pending until the block is tiled. The stretch row ``ripple`` is missed at every corner, and the stopped rows have no bench yet.
 
 .. include:: converter_2to1_figures.rst
 
 The margins that the design review asks for, from the same run:
 
-* At fs_hot, the worst corner for leakage: VOUT 0.4982 V with no load (8.2 mV above the 0.49 V limit), 0.4867 V at 200 nA (26.7 mV), 0.4807 V in the heavy bench (20.7 mV), efficiency 62.64 % (17.6 points over 45 %), and a no-load current of 55.3 nA (94.7 nA under 150 nA).
-* Efficiency at tt is 74.54 %, 19.5 points over the 55 % limit, against the 10 points that the review asks for. Over the 8 mismatch samples it lies between 73.56 % and 74.41 %.
-* VBOOST in the loaded bench at tt is 1.4605 V, 10.5 mV over the 1.45 V that the review asks for. It is 1.443 V at ss_cold.
-* The heavy bench at ss_cold has the least margin of any row, 0.4680 V against 0.46 V, because VBOOST falls to 1.325 V there at 2.5 MHz and S2 and S3 conduct less.
+* At fs_hot, the worst corner for leakage: VOUT 0.4980 V with no load (8.0 mV above the 0.49 V limit), 0.4866 V at 200 nA (26.6 mV), 0.4805 V in the heavy bench (20.5 mV), efficiency 62.80 % (17.8 points over 45 %), and a no-load current of 54.9 nA (95.1 nA under 150 nA).
+* Efficiency at tt is 74.56 %, 19.6 points over the 55 % limit, against the 10 points that the review asks for. Over the 8 mismatch samples it lies between 73.93 % and 74.89 %.
+* VBOOST in the loaded bench at tt is 1.4600 V, 10.0 mV over the 1.45 V that the review asks for. It is 1.4446 V at ss_cold.
+* The heavy bench at ss_cold has the least margin of any row, 0.4678 V against 0.46 V, because VBOOST falls to 1.321 V there at 2.5 MHz and S2 and S3 conduct less.
 * Dead time between the phase nets, at half of VBB, in the loaded bench:
 
 .. list-table::
@@ -169,24 +169,24 @@ The margins that the design review asks for, from the same run:
      - CLK rising
      - CLK falling
    * - tt
-     - 4.5 ns
-     - 3.2 ns
+     - 4.2 ns
+     - 3.3 ns
    * - ss_cold
-     - 23.9 ns
-     - 20.1 ns
+     - 21.1 ns
+     - 20.2 ns
    * - ff_hot
-     - 2.4 ns
-     - 1.8 ns
+     - 2.3 ns
+     - 1.9 ns
    * - sf_hot
-     - 4.7 ns
+     - 4.3 ns
      - 3.2 ns
    * - fs_hot
-     - 2.2 ns
+     - 2.1 ns
      - 1.9 ns
 
 These are shorter than in nonoverlap_ring (10.1 ns at tt, 59.0 ns at ss_cold), whose bench loads every output with 5 fF and whose figures include its wiring. The loaded bench's 50 ns step limit leaves them uncertain by about 0.2 ns, which a run of the first schematic at a 0.5 ns step limit at tt showed (4.4 ns and 3.4 ns against 4.6 ns and 3.2 ns).
 
-The ripple stretch row is missed at every corner, with 20.6 mV to 24.4 mV against 20 mV. A higher clock would meet it at the cost of efficiency, which is left until the extracted figures are known.
+The ripple stretch row is missed at every corner, with 20.2 mV to 24.7 mV against 20 mV. A higher clock would meet it at the cost of efficiency, which is left until the extracted figures are known.
 
 Output resistance
 -----------------
@@ -212,42 +212,42 @@ benches/rout.tcl takes CFLY and COUT from the netlist, with each MIM size's capa
      - Fast, simulated over model
      - Fast, exact ideal
    * - tt
-     - 7.25, 1.15, 1.15, 0.82
-     - 3.9 ns
+     - 7.25, 1.16, 1.16, 0.82
+     - 3.8 ns
      - 5 MHz
-     - 536.1 / 510.7 = 1.050
-     - 7.47 / 7.93 = 0.942
+     - 536.4 / 510.7 = 1.050
+     - 7.46 / 7.93 = 0.941
      - 6.97
    * - ss_cold
-     - 9.26, 3.47, 3.47, 0.82
-     - 22.5 ns
+     - 9.26, 3.49, 3.49, 0.82
+     - 22.1 ns
      - 4 MHz
-     - 629.8 / 585.1 = 1.076
-     - 15.95 / 13.99 = 1.140
-     - 12.74
+     - 620.7 / 585.1 = 1.061
+     - 15.21 / 13.97 = 1.089
+     - 12.71
    * - ff_hot
      - 6.49, 1.03, 1.03, 0.79
-     - 2.1 ns
+     - 2.0 ns
      - 6.3 MHz
-     - 611.9 / 583.5 = 1.049
-     - 6.47 / 7.09 = 0.913
-     - 6.20
+     - 615.4 / 583.5 = 1.055
+     - 6.46 / 7.09 = 0.912
+     - 6.19
    * - sf_hot
-     - 8.95, 1.16, 1.16, 0.86
-     - 3.9 ns
+     - 8.95, 1.15, 1.15, 0.86
+     - 3.7 ns
      - 5 MHz
-     - 537.9 / 511.6 = 1.052
-     - 8.44 / 8.83 = 0.956
-     - 7.80
+     - 538.9 / 511.6 = 1.053
+     - 8.41 / 8.82 = 0.954
+     - 7.78
    * - fs_hot
      - 6.31, 1.51, 1.51, 1.12
      - 2.0 ns
      - 5 MHz
-     - 532.4 / 510.9 = 1.042
-     - 7.11 / 7.86 = 0.905
-     - 6.80
+     - 534.5 / 510.9 = 1.046
+     - 6.96 / 7.85 = 0.886
+     - 6.79
 
-Both ratios lie in their windows (0.85 to 1.15 slow, 0.75 to 1.33 fast) at every corner. The simulated fast resistance is 4 % to 8 % over the exact ideal-switch value at tt, ff_hot, sf_hot and fs_hot, and 25 % over it at ss_cold, where the gates take a visible part of the shortened phases. The simulated slow resistance is 4 % to 8 % over both the model and the exact value, which the ideal-switch solution does not explain. On the first schematic a run at reltol 1e-4 at tt gave 534.3 kohm against 530.9 kohm, so it is not the integration error. R2 and R3 at ss_cold are three times their tt value, because VBOOST falls to 1.25 V at 4 MHz with 3 uA drawn.
+Both ratios lie in their windows (0.85 to 1.15 slow, 0.75 to 1.33 fast) at every corner. The simulated fast resistance is 2 % to 8 % over the exact ideal-switch value at tt, ff_hot, sf_hot and fs_hot, and 20 % over it at ss_cold, where the gates take a visible part of the shortened phases. The simulated slow resistance is 5 % to 6 % over the model and about as much over the exact value, which the ideal-switch solution does not explain. On the first schematic a run at reltol 1e-4 at tt gave 534.3 kohm against 530.9 kohm, so it is not the integration error. R2 and R3 at ss_cold are three times their tt value, because VBOOST falls to about 1.25 V at 4 MHz with 3 uA drawn.
 
 The model's tests (tests/rout_model.test) check a hand-calculated point, both ideal limits, CFLY and COUT in either order, a value just outside each valid range, and missing or garbled input. The bench's tests (tests/rout_bench.test) check its netlist reading and compare its MIM capacitance with the kit model's 2 fF/um\ :sup:`2` on (W + 0.15 um)(L + 0.15 um) (206.045 fF a unit, exact) and its S2 resistance with the plan's 4.0 kohm for 1 um, scaled to 0.952 kohm (0.993 kohm, 4.3 % over).
 
@@ -264,18 +264,18 @@ tests/faults/switch_width_tenth.patch cuts S2, S3 and S4 to one finger each and 
      - A tenth of the width
    * - tt
      - 0.4799 V
-     - 0.3805 V
+     - 0.3800 V
    * - ss_cold
-     - 0.4680 V
-     - -0.4302 V
+     - 0.4678 V
+     - -0.4430 V
    * - ff_hot
-     - 0.4795 V
-     - 0.4035 V
+     - 0.4797 V
+     - 0.4037 V
    * - sf_hot
      - 0.4781 V
      - 0.3386 V
    * - fs_hot
-     - 0.4807 V
+     - 0.4805 V
      - 0.3898 V
 
 At ss_cold the cut block never starts, and stays at the state described under Testbenches. The floorplan script's half of the patch waits on the tiled block.

@@ -3,7 +3,7 @@ Design review
 
 This is the project's copy of the design review of the 2:1 converter plan. Each row gives the failing case that the review found, its severity, the fix in the plan, and the test or run that covers it here. Rows 8, 10 and 11 are covered by the leaf library, and the leaf part of rows 3, 7 and 9 by the clock-path leaves. The converter's schematic covers its part of rows 2, 3, 4, 6, 7, 9 and 11. What is left of each row waits on the tiled block and is named in the row.
 
-The leaf figures quoted below come from ``signoff run signoff/leaves.toml`` on the leaf library as committed with this table. The converter figures come from ``signoff run signoff/converter_2to1.toml`` at commit a6581d3, which judges every row on the schematic (doc/converter_2to1.rst), unless a row names another run.
+The leaf figures quoted below come from ``signoff run signoff/leaves.toml`` on the leaf library as committed with this table. The converter figures come from ``signoff run signoff/converter_2to1.toml`` at commit a847269, which judges every row on the schematic (doc/converter_2to1.rst), unless a row names another run.
 
 Findings
 --------
@@ -31,12 +31,12 @@ Findings
      - Leakage was budgeted at ff 85 C, while fs 85 C is worse for pfet_01v8_lvt.
      - high where L stays short
      - Every pfet_01v8_lvt that can be off with voltage across it is 1 um long or more, and budgets are given at fs 85 C.
-     - switch_p is 1 um long. ``spec:switch_p_off_leakage`` gives 16.0 nA at fs_hot against 25 nA, and the stretch row ``switch_p_off_leakage_1v0`` 19.4 nA with 1.0 V across. The n switch leaks at most 0.28 nA with 1.0 V across, at sf_hot. The logic leaves use pfet_01v8 at L 0.25 um, and the level shifter draws at most 166 pA from VBOOST in either static state, at fs_hot. Every leakage figure is printed at every corner in doc/leaves.rst. On the converter's schematic at fs_hot the no-load current is 55.3 nA against 150 nA and the efficiency 62.64 % against 45 %, with the two replica fingers on VOUT. The rows on the extracted block complete the row.
+     - switch_p is 1 um long. ``spec:switch_p_off_leakage`` gives 16.0 nA at fs_hot against 25 nA, and the stretch row ``switch_p_off_leakage_1v0`` 19.4 nA with 1.0 V across. The n switch leaks at most 0.28 nA with 1.0 V across, at sf_hot. The logic leaves use pfet_01v8 at L 0.25 um, and the level shifter draws at most 166 pA from VBOOST in either static state, at fs_hot. Every leakage figure is printed at every corner in doc/leaves.rst. On the converter's schematic at fs_hot the no-load current is 54.9 nA against 150 nA and the efficiency 62.80 % against 45 %, with the two replica fingers on VOUT. The rows on the extracted block complete the row.
    * - 4
      - CI time with extracted parasitics exceeds the plan.
      - medium
      - Each bench run at most 60 s on one core, and a timed run on two cores is recorded.
-     - Each converter bench takes 9.2 s to 13.4 s on one core at any corner on the schematic, and the rout command bench 25.5 s to 37.4 s (doc/converter_2to1.rst). The whole converter run takes 91 s on six cores. The extracted benches and a timed two-core run wait on the tiled block. The leaf sign-off takes well under a minute.
+     - Each converter bench takes 9.2 s to 13.4 s on one core at any corner on the schematic, and the rout command bench 25.5 s to 37.4 s (doc/converter_2to1.rst, at commit a6581d3). The whole converter run takes 100 s on six cores. The extracted benches and a timed two-core run wait on the tiled block. The leaf sign-off takes well under a minute.
    * - 5
      - The ripple formula reads low against the deck.
      - low, stretch row
@@ -46,12 +46,12 @@ Findings
      - The rout bench cannot read the switch resistances from the extracted block.
      - high
      - A command bench that biases each switch leaf's schematic in its on state.
-     - benches/rout.tcl biases the switch leaves' schematics at an operating point with the VOUT and VBOOST of each transient, reads CFLY and COUT from the netlist, and times the dead time on the phase nets. On the schematic ``ssl_ratio`` is 1.042 to 1.076 and ``fsl_ratio`` 0.905 to 1.140 at the five corners, with R1 to R4 printed beside them. The rows on the extracted block complete the row.
+     - benches/rout.tcl biases the switch leaves' schematics at an operating point with the VOUT and VBOOST of each transient, reads CFLY and COUT from the netlist, and times the dead time on the phase nets. On the schematic ``ssl_ratio`` is 1.046 to 1.061 and ``fsl_ratio`` 0.886 to 1.089 at the five corners, with R1 to R4 printed beside them. The rows on the extracted block complete the row.
    * - 7
      - VBOOST-domain PMOS inside a VBB n-well ring short VBOOST to VBB.
      - high
      - The VBOOST group gets its own n-well and n-tap ring on VBOOST.
-     - The switch test cells already tie each n-tap ring to the driver's own supply pin VDRV, apart from every other net, and their lvs passes. In booster_ring the booster's pfets sit in an n-well of their own whose ring is tied to VBOOST, and the plate drivers' n-tap ring is tied to VBB. In level_shifter_ring the shifter's pull-up half sits in an n-tap ring tied to VBOOST, apart from the pull-down half's p-tap ring on VSS. Both lvs runs pass with VBOOST and VBB as separate nets. In the converter's loaded bench VBOOST is 1.4605 V at tt on the schematic, with six flying units a side. The converter's lvs and the same probe after extraction close the row.
+     - The switch test cells already tie each n-tap ring to the driver's own supply pin VDRV, apart from every other net, and their lvs passes. In booster_ring the booster's pfets sit in an n-well of their own whose ring is tied to VBOOST, and the plate drivers' n-tap ring is tied to VBB. In level_shifter_ring the shifter's pull-up half sits in an n-tap ring tied to VBOOST, apart from the pull-down half's p-tap ring on VSS. Both lvs runs pass with VBOOST and VBB as separate nets. In the converter's loaded bench VBOOST is 1.4600 V at tt on the schematic, with six flying units a side. The converter's lvs and the same probe after extraction close the row.
    * - 8
      - Transistor leaves without taps fail Magic's full DRC alone, and with taps of their own a removed ring breaks no rule.
      - high
@@ -61,7 +61,7 @@ Findings
      - Logic at L 0.5 um or on high-threshold devices is too slow at ss -40 C.
      - high
      - Logic, drivers, level shifters and booster use nfet_01v8 and pfet_01v8 at L 0.25 um.
-     - The switch drivers, the non-overlap generator, the level shifter and the booster are all nfet_01v8 and pfet_01v8 at L 0.25 um, with no high-threshold device. The dead time at each CLK edge and the delay from CLK to each phase are stretch rows at every corner: the dead time is 10.1 ns at tt, 59.0 ns at ss_cold and 4.8 ns at ff_hot. The crossing runs at ss -40 C with VBB 0.9 V and at fs 85 C with VBB 1.1 V are recorded in doc/crossings.rst. The generator still runs at ss -40 C and 0.9 V, with a dead time of 362 ns. In the converter's loaded bench on the schematic the dead time is 3.2 ns to 4.5 ns at tt and 20.1 ns to 23.9 ns at ss_cold, and every locked row holds at every corner. The extracted figures complete the row.
+     - The switch drivers, the non-overlap generator, the level shifter and the booster are all nfet_01v8 and pfet_01v8 at L 0.25 um, with no high-threshold device. The dead time at each CLK edge and the delay from CLK to each phase are stretch rows at every corner: the dead time is 10.1 ns at tt, 59.0 ns at ss_cold and 4.8 ns at ff_hot. The crossing runs at ss -40 C with VBB 0.9 V and at fs 85 C with VBB 1.1 V are recorded in doc/crossings.rst. The generator still runs at ss -40 C and 0.9 V, with a dead time of 362 ns. In the converter's loaded bench on the schematic the dead time is 3.3 ns to 4.2 ns at tt and 20.2 ns to 21.1 ns at ss_cold, and every locked row holds at every corner. The extracted figures complete the row.
    * - 10
      - Half the flying-cap units unwired gives the same layout if the top plates join by abutment.
      - medium
@@ -71,7 +71,7 @@ Findings
      - A minimum driver inside every 0.42 um finger doubles the gate-drive energy.
      - high
      - The driver is sized for the whole switch, with an input capacitance of at most a quarter of the switch's gate capacitance.
-     - One minimum inverter drives ten fingers. tests/drive.test checks the sizing at device level at every corner: with source and drain grounded and a 1.8 V swing, the driver's input charge is 0.165 to 0.175 of the fingers' gate charge, against a quarter. The stretch row ``switch_n_drive_ratio`` measures the ratio on the extracted switch_n_ring at the boosted S2 and S3 bias, with the test cell's wiring. It reads 0.27 to 0.28, above a quarter (see below). On the converter's schematic the efficiency at tt is 74.54 %, 19.5 points over the 55 % limit against the 10 points asked for. S1 has two driver pairs, whose input charge is 0.12 of its gate charge. The extracted efficiency completes the row.
+     - One minimum inverter drives ten fingers. tests/drive.test checks the sizing at device level at every corner: with source and drain grounded and a 1.8 V swing, the driver's input charge is 0.165 to 0.175 of the fingers' gate charge, against a quarter. The stretch row ``switch_n_drive_ratio`` measures the ratio on the extracted switch_n_ring at the boosted S2 and S3 bias, with the test cell's wiring. It reads 0.27 to 0.28, above a quarter (see below). On the converter's schematic the efficiency at tt is 74.56 %, 19.6 points over the 55 % limit against the 10 points asked for. S1 has one driver pair, whose input charge is 0.06 of its gate charge. The extracted efficiency completes the row.
 
 Leaf changes
 ------------
@@ -155,7 +155,7 @@ The non-overlap generator is two NAND gates whose phases feed back through two i
 Three figures bear on the converter's budget.
 
 - The non-overlap generator draws 20 nA from VBB at 250 kHz with every output loaded by 5 fF, and the booster test cell 20 nA with no load (see the gate booster below). At the typical corner that is 40 nW, against the 10 nW that the plan's budget gives to drivers, level shifters, non-overlap generator and booster together. Almost all of it is the switching of node and wiring capacitance, so it scales with the clock. The converter work must count it in ``efficiency_typical``, and may cut it with fewer booster units or a shorter non-overlap layout.
-- switch_p's driver is a minimum inverter on VBB, which takes about 9 ns to lift S1's 35 fF gate halfway at tt and about 63 ns to lift it fully at ss_cold. That is about as long as the dead time. The converter should give S1 more driver halves in parallel, which a quarter of its gate capacitance allows up to about four, so that S1 turns off before S3 turns on.
+- switch_p's driver is a minimum inverter on VBB, which takes about 9 ns to lift S1's 35 fF gate halfway at tt and about 63 ns to lift it fully at ss_cold. That is about as long as the dead time. The converter should give S1 more driver halves in parallel, which a quarter of its gate capacitance allows up to about four, so that S1 turns off before S3 turns on. The converter's schematic was run with two pairs and kept one, because S3 turns on only after its level shifter and driver, and the loaded efficiency and the heavy output were no worse with one (doc/converter_2to1.rst).
 - The level shifter's delays are measured with ideal complementary inputs. Fed from the generator's P and PB, which are one inverter apart, its turn-off edge starts when the later of the two inputs switches.
 
 Cases from the second review
