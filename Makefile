@@ -8,17 +8,20 @@ TILER := tiler/tiler.tcl tiler/run.tcl $(wildcard tiler/*.tcl)
 
 LEAVES := $(basename $(notdir $(wildcard leaves/*.tcl)))
 CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
+BLOCKS := $(notdir $(patsubst %/build.tcl,%,$(wildcard blocks/*/build.tcl)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(CONFIGS))
 
-.PHONY: all leaves cells views check test clean kit
+.PHONY: all leaves cells blocks views check test clean kit
 .DELETE_ON_ERROR:
 
-all: leaves cells
+all: leaves cells blocks
 
 leaves: $(LEAVES:%=build/leaves/%.mag)
 
 cells: $(CELLS:%=build/mag/%.mag)
+
+blocks: $(BLOCKS:%=build/mag/%.mag)
 
 # Stop before any build when the kit has no Magic set-up
 kit:
@@ -35,6 +38,12 @@ build/mag/%.mag: cells/%.tcl $(LEAVES:%=build/leaves/%.mag) $(TILER) | kit
 	@mkdir -p build/log
 	@echo "cell $*"
 	@$(RUN) $< </dev/null >build/log/cell_$*.txt 2>&1 || { tail -n 20 build/log/cell_$*.txt; exit 1; }
+
+# Tile one block from its floorplan script
+build/mag/%.mag: blocks/%/build.tcl $(LEAVES:%=build/leaves/%.mag) $(TILER) | kit
+	@mkdir -p build/log
+	@echo "block $*"
+	@$(RUN) $< </dev/null >build/log/block_$*.txt 2>&1 || { tail -n 20 build/log/block_$*.txt; exit 1; }
 
 # Copy the freshly drawn leaves over the committed views
 views: leaves

@@ -95,3 +95,94 @@ proc tiler::centre {rect} {
     lassign $rect x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
 }
+
+# Vertical metal4 risers already drawn: {net x y1 y2}
+namespace eval tiler {
+    variable risers {}
+    variable riser_pitch 0.66
+
+    # Least distance between via stacks at about one height, set by their 0.5 um metal3 squares
+    variable stack_pitch 0.8
+}
+
+# Take a pin to a metal3 trunk above or below it: a via stack to metal4 on the pin, a metal4 riser, and a via3 at the trunk
+# A riser too close to another net's riser over the same heights is refused.
+proc tiler::riser {net x y from level} {
+    variable risers
+    variable riser_pitch
+    variable stack_pitch
+    if {$level == $y} {
+        error "tiler: a riser of $net at y [tiler::to_um $y] um has no height to climb"
+    }
+    set low [expr {min($y, $level)}]
+    set high [expr {max($y, $level)}]
+    set stack [tiler::um $stack_pitch]
+    foreach other $risers {
+        lassign $other name ox oy1 oy2 oy
+        if {$name ne $net && abs($ox - $x) < [tiler::um $riser_pitch] && $oy1 < $high && $low < $oy2} {
+            error "tiler: the riser of $net at x [tiler::to_um $x] um is closer than $riser_pitch um to the riser of $name"
+        }
+
+        # Keep the via stacks' metal3 squares apart where two pins stand at about one height
+        if {abs($ox - $x) < $stack && abs($oy - $y) < $stack && ($name ne $net || abs($ox - $x) > 0)} {
+            error "tiler: the pin of $net at x [tiler::to_um $x] um stands within $stack_pitch um of a pin of $name at about its height"
+        }
+    }
+    lappend risers [list $net $x $low $high $y]
+    if {$from ne "metal4"} {
+        tiler::stack $from metal4 $x $y
+    }
+    tiler::strap metal4 [list $x $y $x $level]
+    tiler::via metal3 $x $level
+}
+
+# Join pins to one metal3 trunk at height y, each through its own riser, from above or below
+# Each pin is {x y layer}. The trunk also runs to every x in reach, where other routes take it.
+proc tiler::bus {net pins y {reach {}}} {
+    variable riser_pitch
+    variable metals
+
+    # Check every pin and reach before anything is drawn
+    if {[llength $pins] + [llength $reach] < 2} {
+        error "tiler: the bus of $net needs two ends or more"
+    }
+    foreach pin $pins {
+        if {[llength $pin] != 3 || ![string is entier -strict [lindex $pin 0]] || ![string is entier -strict [lindex $pin 1]]
+                || [lindex $pin 2] ni $metals} {
+            error "tiler: a pin of the bus of $net is not {x y layer} with whole x and y: {$pin}"
+        }
+    }
+    foreach x $reach {
+        if {![string is entier -strict $x]} {
+            error "tiler: the bus of $net reaches to \"$x\", which is not a whole x"
+        }
+    }
+
+    set xs $reach
+    foreach pin $pins {
+        lassign $pin x py layer
+        tiler::riser $net $x $py $layer $y
+        lappend xs $x
+    }
+
+    # Fill between risers of the net that stand closer than the metal4 spacing
+    set sorted [lsort -integer -index 0 $pins]
+    foreach first [lrange $sorted 0 end-1] second [lrange $sorted 1 end] {
+        lassign $first x1 y1
+        lassign $second x2 y2
+        if {$x2 - $x1 < [tiler::um $riser_pitch]} {
+            set half [expr {[dict get $tiler::strap_width metal4] / 2}]
+            if {$y1 < $y} {
+                tiler::rect metal4 [expr {$x1 - $half}] [expr {max($y1, $y2) - 33}] [expr {$x2 + $half}] $y
+            } else {
+                tiler::rect metal4 [expr {$x1 - $half}] $y [expr {$x2 + $half}] [expr {min($y1, $y2) + 33}]
+            }
+            tiler::rect metal3 [expr {$x1 - 38}] [expr {$y - 33}] [expr {$x2 + 38}] [expr {$y + 33}]
+            tiler::rect metal4 [expr {$x1 - 33}] [expr {$y - 33}] [expr {$x2 + 33}] [expr {$y + 33}]
+        }
+    }
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    tiler::strap metal3 [list $x1 $y $x2 $y]
+    return [list $x1 $x2]
+}

@@ -105,26 +105,28 @@ proc tiler::trunk {points y} {
     tiler::strap metal3 [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
 }
 
-# Build a switch test cell: the switch's own kind in one ring, its driver partners in a ring of the other type
+# Place a switch with its driver halves in two rings, the rings' lower left at x y
 # The n-device ring is placed on the left; a p switch puts its partners there.
-proc tiler::switch_cell {kind fingers} {
+proc tiler::switch_group {kind fingers x y} {
     set count [tiler::driver_count $fingers]
     set other [tiler::other_kind $kind]
     set band [tiler::height guard_ptap]
+    set inner_x [expr {$x + $band}]
+    set inner_y [expr {$y + $band}]
 
     if {$kind eq "n"} {
-        set column [tiler::switch_column $kind $fingers 0 0 right]
+        set column [tiler::switch_column $kind $fingers $inner_x $inner_y right]
         set nring [tiler::group_ring ptap [list [dict get $column box]]]
-        set x [expr {[lindex [dict get $nring outer] 2] + $band}]
-        set partners [tiler::row [tiler::driver_leaf $other] $count $x 0]
+        set px [expr {[lindex [dict get $nring outer] 2] + $band}]
+        set partners [tiler::row [tiler::driver_leaf $other] $count $px $inner_y]
         set pring [tiler::group_ring ntap $partners]
         set ndrivers [dict get $column drivers]
         set pdrivers $partners
     } else {
-        set partners [tiler::row [tiler::driver_leaf $other] $count 0 0]
+        set partners [tiler::row [tiler::driver_leaf $other] $count $inner_x $inner_y]
         set nring [tiler::group_ring ptap $partners]
-        set x [expr {[lindex [dict get $nring outer] 2] + $band}]
-        set column [tiler::switch_column $kind $fingers $x 0]
+        set px [expr {[lindex [dict get $nring outer] 2] + $band}]
+        set column [tiler::switch_column $kind $fingers $px $inner_y]
         set pring [tiler::group_ring ntap [list [dict get $column box]]]
         set ndrivers $partners
         set pdrivers [dict get $column drivers]
@@ -133,7 +135,16 @@ proc tiler::switch_cell {kind fingers} {
     tiler::tie $ndrivers VSS $nring
     tiler::tie $pdrivers VDRV $pring
     tiler::driver_nets [concat $ndrivers $pdrivers]
-    tiler::switch_labels $column [lindex $ndrivers 0] $nring $pring
+    set box [tiler::extent [list [dict get $nring outer] [dict get $pring outer]]]
+    return [dict create column $column nring $nring pring $pring ndrivers $ndrivers pdrivers $pdrivers box $box]
+}
+
+# Build a switch test cell from one switch group
+proc tiler::switch_cell {kind fingers} {
+    set band [tiler::height guard_ptap]
+    set group [tiler::switch_group $kind $fingers -$band -$band]
+    tiler::switch_labels [dict get $group column] [lindex [dict get $group ndrivers] 0] \
+        [dict get $group nring] [dict get $group pring]
 }
 
 # Join the inputs and the outputs of all driver halves of one switch
@@ -213,20 +224,29 @@ proc tiler::tg_cell {nfingers pfingers} {
     tiler::switch_labels $ncolumn [lindex [dict get $ncolumn drivers] 0] $nring $pring
 }
 
-# Build the stopped-clock sink: switch_p fingers held off in an n-tap ring, gate, source and well on one net
+# Place the stopped-clock sink: switch_p fingers held off in an n-tap ring, gate, source and well on one net
 # The ring, the gate rail in li and the source rail in metal1 are all that net,
-# so each is bridged straight down to the ring's lower side.
-proc tiler::replica_cell {fingers} {
+# so each is bridged straight down to the ring's lower side. The ring's lower left lands at x y.
+proc tiler::replica_group {fingers x y} {
+    set band [tiler::height guard_ptap]
     set leaf [tiler::finger_leaf p]
-    set row [tiler::row $leaf $fingers 0 0]
+    set row [tiler::row $leaf $fingers [expr {$x + $band}] [expr {$y + $band}]]
     set ring [tiler::group_ring ntap $row]
     tiler::tie $row S $ring
 
     lassign [tiler::extent $row] x1 y1 x2 y2
     set inner [lindex [dict get $ring inner] 1]
     tiler::rect li $x1 [expr {$inner - [tiler::um 0.20]}] $x2 [lindex [tiler::pin [lindex $row 0] G] 2]
+    return [dict create row $row ring $ring box [dict get $ring outer]]
+}
 
+# Build the stopped-clock sink test cell
+proc tiler::replica_cell {fingers} {
+    set band [tiler::height guard_ptap]
+    set group [tiler::replica_group $fingers -$band -$band]
+    set row [dict get $group row]
+    set ring [dict get $group ring]
     tiler::label VOUT metal1 [lindex [dict get $ring met1] 2]
     tiler::label VSS metal1 [lrange [tiler::pin [lindex $row 0] D] 1 4]
-    return [dict create row $row ring $ring]
+    return $group
 }

@@ -84,55 +84,55 @@ XCB6 N2 PB mim_unit
 XR1 VOUT VOUT VSS VOUT switch_p_finger
 XR2 VOUT VOUT VSS VOUT switch_p_finger
 
-* Flying capacitor, bottom plates on BOT
-XCF1 TOP BOT mim_unit
-XCF2 TOP BOT mim_unit
-XCF3 TOP BOT mim_unit
-XCF4 TOP BOT mim_unit
-XCF5 TOP BOT mim_unit
-XCF6 TOP BOT mim_unit
-XCF7 TOP BOT mim_unit
-XCF8 TOP BOT mim_unit
-XCF9 TOP BOT mim_unit
-XCF10 TOP BOT mim_unit
-XCF11 TOP BOT mim_unit
-XCF12 TOP BOT mim_unit
-XCF13 TOP BOT mim_unit
-XCF14 TOP BOT mim_unit
-XCF15 TOP BOT mim_unit
-XCF16 TOP BOT mim_unit
-XCF17 TOP BOT mim_unit
-XCF18 TOP BOT mim_unit
-XCF19 TOP BOT mim_unit
-XCF20 TOP BOT mim_unit
-XCF21 TOP BOT mim_unit
-XCF22 TOP BOT mim_unit
-XCF23 TOP BOT mim_unit
-XCF24 TOP BOT mim_unit
-XCF25 TOP BOT mim_unit
-XCF26 TOP BOT mim_unit
-XCF27 TOP BOT mim_unit
-XCF28 TOP BOT mim_unit
-XCF29 TOP BOT mim_unit
-XCF30 TOP BOT mim_unit
-XCF31 TOP BOT mim_unit
-XCF32 TOP BOT mim_unit
-XCF33 TOP BOT mim_unit
-XCF34 TOP BOT mim_unit
-XCF35 TOP BOT mim_unit
-XCF36 TOP BOT mim_unit
-XCF37 TOP BOT mim_unit
-XCF38 TOP BOT mim_unit
-XCF39 TOP BOT mim_unit
-XCF40 TOP BOT mim_unit
-XCF41 TOP BOT mim_unit
-XCF42 TOP BOT mim_unit
-XCF43 TOP BOT mim_unit
-XCF44 TOP BOT mim_unit
-XCF45 TOP BOT mim_unit
-XCF46 TOP BOT mim_unit
-XCF47 TOP BOT mim_unit
-XCF48 TOP BOT mim_unit
+* Flying capacitor, bottom plates on TOP
+XCF1 BOT TOP mim_unit
+XCF2 BOT TOP mim_unit
+XCF3 BOT TOP mim_unit
+XCF4 BOT TOP mim_unit
+XCF5 BOT TOP mim_unit
+XCF6 BOT TOP mim_unit
+XCF7 BOT TOP mim_unit
+XCF8 BOT TOP mim_unit
+XCF9 BOT TOP mim_unit
+XCF10 BOT TOP mim_unit
+XCF11 BOT TOP mim_unit
+XCF12 BOT TOP mim_unit
+XCF13 BOT TOP mim_unit
+XCF14 BOT TOP mim_unit
+XCF15 BOT TOP mim_unit
+XCF16 BOT TOP mim_unit
+XCF17 BOT TOP mim_unit
+XCF18 BOT TOP mim_unit
+XCF19 BOT TOP mim_unit
+XCF20 BOT TOP mim_unit
+XCF21 BOT TOP mim_unit
+XCF22 BOT TOP mim_unit
+XCF23 BOT TOP mim_unit
+XCF24 BOT TOP mim_unit
+XCF25 BOT TOP mim_unit
+XCF26 BOT TOP mim_unit
+XCF27 BOT TOP mim_unit
+XCF28 BOT TOP mim_unit
+XCF29 BOT TOP mim_unit
+XCF30 BOT TOP mim_unit
+XCF31 BOT TOP mim_unit
+XCF32 BOT TOP mim_unit
+XCF33 BOT TOP mim_unit
+XCF34 BOT TOP mim_unit
+XCF35 BOT TOP mim_unit
+XCF36 BOT TOP mim_unit
+XCF37 BOT TOP mim_unit
+XCF38 BOT TOP mim_unit
+XCF39 BOT TOP mim_unit
+XCF40 BOT TOP mim_unit
+XCF41 BOT TOP mim_unit
+XCF42 BOT TOP mim_unit
+XCF43 BOT TOP mim_unit
+XCF44 BOT TOP mim_unit
+XCF45 BOT TOP mim_unit
+XCF46 BOT TOP mim_unit
+XCF47 BOT TOP mim_unit
+XCF48 BOT TOP mim_unit
 
 * Output capacitor, bottom plates on VSS
 XCO1 VOUT VSS mim_unit

@@ -1,0 +1,155 @@
+# 2:1 converter floorplan
+tiler::begin converter_2to1
+
+# Counts
+set switch_fingers 10
+set replica_fingers 2
+set array_columns 6
+set array_nets [concat {{N1 PA} {N2 PB}} [lrepeat 8 {BOT TOP}] [lrepeat 8 {VOUT VSS}]]
+
+# Leave two ring bands between groups, which clears the n-well spacing between rings on different nets
+set band [tiler::height guard_ptap]
+set gap [expr {2 * $band}]
+
+# Point at a fraction of a rectangle's length, on its centre line, as a pin {x y layer}
+proc along {rect fraction {layer metal1}} {
+    lassign [lrange $rect end-3 end] x1 y1 x2 y2
+    if {$y2 - $y1 > $x2 - $x1} {
+        return [list [expr {($x1 + $x2) / 2}] [expr {round($y1 + $fraction * ($y2 - $y1))}] $layer]
+    }
+    return [list [expr {round($x1 + $fraction * ($x2 - $x1))}] [expr {($y1 + $y2) / 2}] $layer]
+}
+
+# Point on a switch's source or drain rail, a distance from the row's left end
+proc rail {group port offset} {
+    lassign [tiler::pin [lindex [dict get $group column fingers] 0] $port] layer x1 y1 x2 y2
+    return [list [expr {$x1 + [tiler::um $offset]}] [expr {($y1 + $y2) / 2}] metal1]
+}
+
+proc side {ring index fraction} {
+    return [along [lindex [dict get $ring met1] $index] $fraction]
+}
+
+# Point on a switch's input trunk, which the group runs in metal3 0.45 um above its drivers' base
+proc switch_input {group fraction} {
+    set ndriver [lindex [dict get $group ndrivers] 0]
+    set pdriver [lindex [dict get $group pdrivers] 0]
+    set x1 [lindex [tiler::via_point $ndriver IN] 0]
+    set x2 [lindex [tiler::via_point $pdriver IN] 0]
+    set x [expr {round($x1 + $fraction * ($x2 - $x1))}]
+    return [list $x [expr {[lindex [dict get $ndriver box] 1] + [tiler::um 0.45]}] metal3]
+}
+
+proc at {instance port {layer metal2}} {
+    return [list {*}[tiler::via_point $instance $port] $layer]
+}
+
+# Give each switch a slot as wide as a switch of ten fingers, so that fewer fingers move nothing else
+set slot [expr {10 * [tiler::width switch_n_finger] + [tiler::width switch_driver_p] + 5 * $band + $gap}]
+
+# Place the power stage and the booster pair in the lower row, each beside the array side that it reaches
+set x [tiler::um 1.0]
+set s3 [tiler::switch_group n $switch_fingers $x 0]
+set s1 [tiler::switch_group p 1 [expr {$x + $slot}] 0]
+set x [expr {[lindex [dict get $s1 box] 2] + $gap}]
+set s2 [tiler::switch_group n $switch_fingers $x 0]
+set s4 [tiler::switch_group n $switch_fingers [expr {$x + $slot}] 0]
+set booster [tiler::booster_pair [expr {$x + 2 * $slot}] 0]
+set lower [tiler::extent [list [dict get $s3 box] [dict get $s1 box] [dict get $s2 box] [dict get $s4 box] [dict get $booster box]]]
+
+# Set the channel of trunks above it, one trunk per net
+# Nets of the lower row sit at the bottom and nets of the upper row at the top, so that risers from the two rows seldom pass one another.
+set trunks {N2 VOUT TOP BOT N1 VSS VBB P1 P2B L3 CLK PA VBOOST L2 P1B P2 PB}
+set pitch [tiler::um 0.8]
+set base [expr {[lindex $lower 3] + [tiler::um 1.2]}]
+set level [dict create]
+foreach net $trunks {
+    dict set level $net $base
+    incr base $pitch
+}
+
+# Place the clock path in the upper row: plate drivers, non-overlap generator, level shifters and the stopped-clock sink
+set y [expr {$base + [tiler::um 0.6]}]
+set x [tiler::um 1.0]
+set plates [tiler::plate_drivers $x $y]
+set x [expr {[lindex [dict get $plates box] 2] + $gap}]
+set nonoverlap [tiler::pair nonoverlap_n nonoverlap_p [expr {$x + $band}] [expr {$y + $band}] VSS VBB]
+set box [tiler::extent [list [dict get $nonoverlap nring outer] [dict get $nonoverlap pring outer]]]
+set x [expr {[lindex $box 2] + $gap}]
+set shifters [tiler::pair level_shifter_n level_shifter_p [expr {$x + $band}] [expr {$y + $band}] VSS VBOOST 2]
+set box [tiler::extent [list [dict get $shifters nring outer] [dict get $shifters pring outer]]]
+set replica [tiler::replica_group $replica_fingers [expr {[lindex $box 2] + $gap}] $y]
+set upper [tiler::extent [list [dict get $plates box] $box [dict get $replica box]]]
+set strip [tiler::extent [list $lower $upper]]
+
+# Place the MIM array above, wide enough to leave the climbing routes beside the strip
+set array_x [expr {[lindex $strip 0] - [tiler::um 0.5]}]
+set array_y [expr {[lindex $strip 3] + [tiler::um 2.0]}]
+set array [tiler::mim_build mim_unit mim_dummy $array_columns [llength $array_nets] $array_x $array_y $array_nets]
+lassign [dict get $array box] ax1 ay1 ax2 ay2
+
+# Columns beside the array, the lowest row's net nearest to it
+set column [dict create]
+foreach net {PA PB TOP VSS} offset {1.0 2.0 3.0 4.0} {
+    dict set column $net [expr {$ax1 - [tiler::um $offset]}]
+}
+foreach net {N1 N2 BOT VOUT} offset {2.0 3.0 4.0 5.0} {
+    dict set column $net [expr {$ax2 + [tiler::um $offset]}]
+}
+
+# Gather each net's pins
+set ls [dict get $shifters lowers]
+set non [dict get $nonoverlap lower]
+set pins [dict create]
+dict set pins N1 [list [list {*}[dict get $booster N1] metal2]]
+dict set pins N2 [list [list {*}[dict get $booster N2] metal2]]
+dict set pins TOP [list [rail $s3 S 0.2] [rail $s1 D 0.3]]
+dict set pins BOT [list [rail $s2 S 0.2] [rail $s4 D 0.9]]
+dict set pins VOUT [list [rail $s3 D 0.9] [rail $s2 D 0.9] \
+    [along [tiler::pin [dict get $booster lower] VOUT] 0.07] [side [dict get $replica ring] 0 0.2]]
+dict set pins VSS [list [side [dict get $s3 nring] 1 0.9] [side [dict get $s2 nring] 1 0.9] [rail $s4 S 0.2] \
+    [side [dict get $s4 nring] 1 0.9] [side [dict get $s1 nring] 0 0.9] [side [dict get $booster nring] 2 0.02] \
+    [side [dict get $plates nring] 0 0.9] [side [dict get $nonoverlap nring] 0 0.02] [side [dict get $shifters nring] 0 0.99] \
+    [along [tiler::pin [lindex [dict get $replica row] end] D] 0.8]]
+dict set pins VBB [list [side [dict get $s1 pring] 2 0.9] [rail $s1 S 1.6] [side [dict get $s4 pring] 2 0.9] \
+    [side [dict get $plates pring] 2 0.02] [side [dict get $nonoverlap pring] 0 0.98]]
+dict set pins VBOOST [list [side [dict get $s3 pring] 2 0.9] [side [dict get $s2 pring] 2 0.9] \
+    [side [dict get $shifters pring] 2 0.52] [side [dict get $booster pring] 2 0.95]]
+dict set pins CLK [list [at $non CLK] [at [lindex [dict get $plates lowers] 0] IN]]
+dict set pins PA [list [list {*}[dict get $plates PA] metal2]]
+dict set pins PB [list [list {*}[dict get $plates PB] metal2]]
+dict set pins P1 [list [at $non P1] [at [lindex $ls 0] INB] [switch_input $s1 0]]
+dict set pins P1B [list [at $non P1B] [at [lindex $ls 0] IN]]
+dict set pins P2 [list [at $non P2] [at [lindex $ls 1] INB]]
+dict set pins P2B [list [at $non P2B] [at [lindex $ls 1] IN] [switch_input $s4 1]]
+dict set pins L2 [list [at [lindex $ls 0] OUT] [switch_input $s2 1]]
+dict set pins L3 [list [at [lindex $ls 1] OUT] [switch_input $s3 0.7]]
+
+# Run every net's trunk, out to its column beside the array where it has one
+foreach net $trunks {
+    set reach {}
+    if {[dict exists $column $net]} {
+        lappend reach [dict get $column $net]
+    }
+    tiler::bus $net [dict get $pins $net] [dict get $level $net] $reach
+}
+
+# Reach the array's spines from the columns, and tie its dummy ring to VSS
+foreach net [dict keys $column] {
+    set x [dict get $column $net]
+    set y [dict get $level $net]
+    tiler::via metal2 $x $y
+    tiler::mim_reach $array $net $x $y
+}
+tiler::mim_tie $array [dict get $column VSS] [expr {$ay1 + [tiler::um 3.0]}]
+
+# Label the ports on their trunks
+foreach net {VBB VSS CLK VOUT} {
+    set y [dict get $level $net]
+    set x [lindex [dict get $pins $net] 0 0]
+    tiler::label $net metal3 [list [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]]
+}
+
+set all [tiler::extent [list $strip [dict get $array box] [list [dict get $column VSS] 0 [dict get $column VOUT] 0]]]
+puts "converter_2to1: [tiler::to_um [expr {[lindex $all 2] - [lindex $all 0]}]] um by [tiler::to_um [expr {[lindex $all 3] - [lindex $all 1]}]] um"
+tiler::finish blocks/converter_2to1/build.tcl
