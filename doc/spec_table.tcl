@@ -421,7 +421,9 @@ proc spec_table::read_values {path rows} {
             error "spec_table: $at names no row"
         }
         set point [place $where]
-        if {$point eq ""} {
+        if {$point eq "" && [regexp {^the bounding box of (\S+)$} $where -> cell]} {
+            set point box
+        } elseif {$point eq ""} {
             error "spec_table: $at is at '$where', which is neither a corner nor a corner's sample"
         }
         if {![number $value]} {
@@ -443,6 +445,17 @@ proc spec_table::read_values {path rows} {
         set row [dict get $rows $name]
         if {$unit ne [dict get $row unit]} {
             error "spec_table: $at gives $name in '$unit', and its row is in '[dict get $row unit]'"
+        }
+
+        # Give a cell's bounding box, which holds at every corner, to each corner of its row
+        if {$point eq "box"} {
+            if {[dict get $row figure] ne "$cell.area_um2"} {
+                error "spec_table: $at gives $name for the bounding box of $cell, and the row's figure is [dict get $row figure]"
+            }
+            foreach corner [expected $row] {
+                dict set table $name {} [list $corner {}] [list $value]
+            }
+            continue
         }
         dict with point {}
         set samples [dict get $row samples]

@@ -294,7 +294,7 @@ namespace eval benchtest {
 
     test routbench-survey-[incr index] {the block schematic holds the units and fingers it lists} -body {
         set expected [dict create \
-            cfly [count {^X\S+ TOP BOT mim_unit$}] \
+            cfly [count {^X\S+ (?:TOP BOT|BOT TOP) mim_unit$}] \
             cout [count {^X\S+ VOUT VSS mim_unit$}] \
             s1 [count {^X\S+ VBB \S+ TOP VBB switch_p_finger$}] \
             s2 [count {^X\S+ BOT \S+ VOUT VSS switch_n_finger$}] \

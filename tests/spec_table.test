@@ -534,6 +534,25 @@ fails = "spec:vout_heavy"
 
     # The real rows
 
+    # A cell's bounding box holds at every corner
+    variable boxrows {
+[[spec]]
+name = "area"
+figure = "converter_2to1.area_um2"
+max = 25000
+unit = "um2"
+}
+
+    test spec_table-box-1 {a bounding box reaches every corner with its margin} -body {
+        set text [render $boxrows [list "area,the bounding box of converter_2to1,22983.66,um2,layout"]]
+        say "area: [lindex [cells $text area] 0]"
+        cells $text area
+    } -result {{``area`` {at most 25000} um2 {2.298e+04 (2016)} {2.298e+04 (2016)} {2.298e+04 (2016)} {2.298e+04 (2016)} {2.298e+04 (2016)}}}
+
+    test spec_table-box-2 {a bounding box of another cell than the row's figure fails} -body {
+        render $boxrows [list "area,the bounding box of nocell,22983.66,um2,layout"]
+    } -returnCodes error -match glob -result {*bounding box of nocell*converter_2to1.area_um2*}
+
     test spec_table-real-1 {the copied values table with the project's configurations names every row} -body {
         set target [file join $scratch fixture.rst]
         lassign [program $fixture $target {signoff run signoff/converter_2to1.toml} {*}$configs] status output

@@ -63,7 +63,7 @@ proc tiler::begin {name {kind cell}} {
     magic::cellname create $name
     magic::load $name -silent
     set top $name
-    set tiler::risers {}
+    set ::tiler::risers {}
     return $name
 }
 
