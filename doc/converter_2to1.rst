@@ -1,7 +1,7 @@
 2:1 converter
 =============
 
-The converter is a two-phase series-parallel switched-capacitor stage that makes VOUT, about half of VBB, from the 1.0 V backup rail. In phase 1 the flying capacitor CFLY sits in series between VBB and VOUT, and in phase 2 it sits in parallel with the output capacitor COUT. The clock comes from outside and the block needs no bias current. This datasheet covers the schematic (blocks/converter_2to1/converter_2to1.spice). The block is not tiled yet, so every figure here comes from the schematic netlist, without wiring or bottom-plate capacitance.
+The converter is a two-phase series-parallel switched-capacitor stage that makes VOUT, about half of VBB, from the 1.0 V backup rail. In phase 1 the flying capacitor CFLY sits in series between VBB and VOUT, and in phase 2 it sits in parallel with the output capacitor COUT. The clock comes from outside and the block needs no bias current. The schematic (blocks/converter_2to1/converter_2to1.spice) meets every locked row at every corner. The tiled block (blocks/converter_2to1/build.tcl) is clean in DRC and LVS, but after extraction it misses the efficiency rows and, at ss_cold, the heavy-load row. Both sets of figures are given below, and the section on the layout says where the extracted block loses.
 
 Ports
 -----
@@ -59,7 +59,7 @@ Power stage
      - ten switch_n_finger, one driver pair on VBB
      - VSS to VBB
 
-CFLY is 48 mim_units with their bottom plates on BOT, and COUT is 48 mim_units with their bottom plates on VSS. At tt that is 9.89 pF each (206 fF a unit), and 8.64 pF at the low MIM corner.
+CFLY is 48 mim_units with their bottom plates on TOP, and COUT is 48 mim_units with their bottom plates on VSS. At tt that is 9.89 pF each (206 fF a unit), and 8.64 pF at the low MIM corner.
 
 S1 is one finger of 4.2 um rather than ten, because pfet_01v8_lvt leaks 2.85 times as much in 0.42 um fingers (see the leaf datasheet). S1 has one driver pair, like every switch. It lifts S1's gate to 90 % of VBB in 43.7 ns at ss_cold, against 22.8 ns for two pairs (``studies/run.sh s1_drive.sp ss -40``), which is longer than the dead time. The block loses nothing by it, because S3 turns on only after its level shifter and driver. With two pairs (commit a6581d3) the loaded efficiency was 75.54 % at ss_cold and the heavy VOUT 0.4680 V, and with one pair they are 76.35 % and 0.4678 V. One pair takes 1.3 fC on its input at tt, 0.06 of the 21.8 fC that S1's gate takes in switch_p_ring.
 
@@ -149,6 +149,8 @@ The load is ramped in over ten clock periods from the fifth, once VOUT has left 
 
 Results on the schematic
 ------------------------
+
+The schematic figures below were taken with CFLY's bottom plates on BOT. The schematic now puts them on TOP, which its netlist does not see, because the kit's MIM model has no bottom-plate capacitance.
 
 The table gives every row at every corner, with its margin to the limit in parentheses. It comes from ``signoff run signoff/converter_2to1.toml`` at commit a847269, and doc/spec_table.tcl writes it from that run's values table. Every locked row is met on the schematic and stays open in signoff/pending until the block is tiled. The stretch row ``ripple`` is missed at every corner, and the stopped rows have no bench yet.
 
@@ -286,3 +288,87 @@ Open points
 * The dummy strips of the MIM ring are not in the schematic yet, because their count follows from the floorplan. Both plates of every strip are on VSS.
 * The stopped-clock rows (``stopped_output`` and ``stopped_restart``) are in signoff/converter_2to1.toml, and their bench is not written yet.
 * A cold start at 4 MHz or more never lifts VBOOST at ss_cold, so the block must start at a clock of a few hundred kHz. The heavy bench starts cold at 2.5 MHz and passes at every corner.
+
+Layout
+------
+
+build.tcl tiles the block from the leaves and draws nothing by hand. It is 90.3 um by 251.6 um, 22,984 um\ :sup:`2` against the 25,000 um\ :sup:`2` limit (``signoff run`` figure ``converter_2to1.area_um2``). The floorplan aimed at 22,000 um\ :sup:`2` and misses it by 4 %.
+
+* The MIM array is 6 units wide and 18 rows high, inside one ring of mim_dummy strips. From the bottom, its rows are N1 over PA, N2 over PB, eight rows of CFLY (BOT over TOP) and eight rows of COUT (VOUT over VSS). Plates join only along a row, and each row is strapped to a spine of its net.
+* The transistor groups sit in two rows under the array, each group in its own rings. The lower row holds S3, S1, S2, S4 and the booster pair, each switch in a slot wide enough for ten fingers, so that the switch-width fault moves nothing else. The upper row holds the plate drivers, the non-overlap generator, the two level shifters and the stopped-clock sink. Rings on different nets stand two ring bands apart, which clears the n-well spacing.
+* Every net between groups runs on one metal3 trunk in a channel between the two rows, reached from each pin by a metal4 riser (``tiler::bus``). The trunks of nets that rise together sit side by side, with the supplies between them and the nets that fall at the same time.
+* The array nets run from the channel out to columns beside the array and climb to their spines there (``tiler::mim_reach``): the bottom-plate nets (PA, PB, TOP, VSS) on the left, the top-plate nets (N1, N2, BOT, VOUT) on the right.
+
+The CFLY rows have their bottom plates on TOP rather than BOT. TOP swings between VOUT and VBB, and the charge that its bottom plate takes from VBB in phase 1 goes to VOUT in phase 2, while a bottom plate on BOT is emptied to VSS.
+
+Results after extraction
+------------------------
+
+The table comes from ``signoff run signoff/converter_2to1.toml`` at commit 1999bfd, on Magic's extracted netlist, and doc/spec_table.tcl writes it from that run's values table.
+
+.. include:: converter_2to1_extracted.rst
+
+The DRC, LVS and extraction checks pass, as do the output rows at no load and at 200 nA (with 8 mismatch samples), the no-load current and the area. Two of the three planted faults are caught: ``flying_cap_half_unwired`` by lvs and ``guard_ring_removed`` by drc (nwell.4, LU.3 and diff/tap.8 in Magic's full rules). The third, ``switch_width_tenth``, cannot be judged while ``vout_heavy`` fails on the clean block.
+
+The efficiency rows fail everywhere. At tt the block draws 211 nA from VBB at 200 nA, against 131 nA on the schematic. The table below gives the share of each group of nets, from the loaded bench at tt run again with ngspice on the extracted netlist after the wiring capacitances (the Cw lines) that touch those nets were deleted in a copy. With every wiring capacitance deleted the current is 133.8 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets whose wiring was deleted
+     - VBB current
+     - Saved
+   * - none
+     - 211.5 nA
+     -
+   * - clock and phase trunks (CLK, P1, P1B, P2, P2B, L2, L3)
+     - 186.4 nA
+     - 25.1 nA
+   * - booster plates and flying nodes (PA, PB, N1, N2, BCLKB)
+     - 186.2 nA
+     - 25.3 nA
+   * - level shifter nodes and switch gates
+     - 197.1 nA
+     - 14.4 nA
+   * - TOP and BOT
+     - 197.2 nA
+     - 14.3 nA
+   * - non-overlap generator's inner nets
+     - 203.6 nA
+     - 7.9 nA
+   * - all of them
+     - 133.8 nA
+     - 77.7 nA
+
+Every share is switched once a period, so it falls with the clock. The same loaded bench at tt on the extracted netlist, with only fclk changed in a copy, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fclk
+     - VOUT
+     - Efficiency
+     - VBB current
+   * - 125 kHz
+     - 0.4774 V
+     - 61.1 %
+     - 155.6 nA
+   * - 150 kHz
+     - 0.4808 V
+     - 57.3 %
+     - 167.0 nA
+   * - 200 kHz
+     - 0.4850 V
+     - 51.1 %
+     - 189.0 nA
+   * - 250 kHz
+     - 0.4876 V
+     - 45.9 %
+     - 211.5 nA
+
+A lower clock alone cannot close the rows, because the heavy row runs at ten times the clock and already fails at ss_cold. There the extracted clock path is too slow: the dead time in the loaded bench is 104 ns at the rising edge and 73 ns at the falling edge, against 21 ns on the schematic, because the phase nets now drive their trunks. At 2.5 MHz the block never starts at ss_cold, with or without load. It also fails when it is started at 250 kHz and stepped to 2.5 MHz, and when it is started at 1.5 MHz. The rout bench stops at ss_cold for the same reason, at 4 MHz, and signoff then keeps no rout figure in its values table, which is why the table shows both rout rows as not measured. The command logs of the same run give ``ssl_ratio`` 1.047 to 1.054 and ``fsl_ratio`` 0.922 to 1.047 at the other four corners, inside their windows. The heavy output there is 0.4751 V to 0.4792 V.
+
+VBOOST in the loaded bench at tt is 1.414 V after extraction, below the 1.45 V that the review asks for, because the level shifters' and gates' wiring on VBOOST takes more charge from the booster each period.
+
+The clock path therefore needs less switched capacitance and a dead time that does not grow with its load before the block can meet its efficiency rows. Buffering the phase outputs inside the non-overlap leaf, so that its delay chain no longer drives the trunks, and bringing the level shifters next to the switches that they drive are the first steps.
+

@@ -1,9 +1,9 @@
 Design review
 =============
 
-This is the project's copy of the design review of the 2:1 converter plan. Each row gives the failing case that the review found, its severity, the fix in the plan, and the test or run that covers it here. Rows 8, 10 and 11 are covered by the leaf library, and the leaf part of rows 3, 7 and 9 by the clock-path leaves. The converter's schematic covers its part of rows 2, 3, 4, 6, 7, 9 and 11. What is left of each row waits on the tiled block and is named in the row.
+This is the project's copy of the design review of the 2:1 converter plan. Each row gives the failing case that the review found, its severity, the fix in the plan, and the test or run that covers it here. Rows 8, 10 and 11 are covered by the leaf library, and the leaf part of rows 3, 7 and 9 by the clock-path leaves. The converter's schematic covers its part of rows 2, 3, 4, 6, 7, 9 and 11, and the tiled block rows 1, 8 and 10. Rows 2, 7 and 11 are still open on the extracted block, for the reasons given in them.
 
-The leaf figures quoted below come from ``signoff run signoff/leaves.toml`` on the leaf library as committed with this table. The converter figures come from ``signoff run signoff/converter_2to1.toml`` at commit a847269, which judges every row on the schematic (doc/converter_2to1.rst), unless a row names another run.
+The leaf figures quoted below come from ``signoff run signoff/leaves.toml`` on the leaf library as committed with this table. The converter's schematic figures come from ``signoff run signoff/converter_2to1.toml`` at commit a847269, which judged every row on the schematic, and its extracted figures from the same command at commit 1999bfd (doc/converter_2to1.rst), unless a row names another run.
 
 Findings
 --------
@@ -21,12 +21,12 @@ Findings
      - A dummy ring of whole MIM units around each array separately needs about 27,400 um\ :sup:`2` of bounding box.
      - high, area row fails
      - One array with one dummy ring, which may be an edge strip.
-     - mim_dummy is an edge strip of 5.42 um by 2.48 um, and ``tiler::mim_array`` closes one ring of it around an array. The area row itself is judged by ``spec:area`` once the converter is tiled.
+     - mim_dummy is an edge strip of 5.42 um by 2.48 um, and ``tiler::mim_array`` closes one ring of it around an array. The converter's one array of 108 units with one ring of strips is 81.3 um by 216.3 um, and the whole block 22,984 um\ :sup:`2`, which meets ``spec:area`` (25,000 um\ :sup:`2`). Magic's full DRC is clean where the active units meet the ring.
    * - 2
      - A switch cut to a tenth of its width has no model bin, or moves no row.
      - high, a required fault fails
      - Ten fingers of 0.42 um or more per switch, and a locked ``vout_heavy`` row that the fault moves.
-     - switch_n_finger is one 0.42 um finger, so that the n switches can be cut to a tenth of their fingers. switch_p_finger is one finger of 4.2 um (see the leaf changes below), so S1 cannot be cut to a tenth of its fingers, so the fault cuts it to one finger of 0.42 um, as the plan's fault table allows. tests/faults/switch_width_tenth.patch does this on the converter's schematic, and the [[fault]] entry ``switch_width_tenth`` passes: the heavy bench gives 0.339 V to 0.404 V at tt, ff_hot, sf_hot and fs_hot with the cut switches, and the block never starts at ss_cold, against 0.468 V to 0.481 V with the full switches. The patch's floorplan half waits on the tiled block, so ``unbuilt:fault:switch_width_tenth`` stays in signoff/pending.
+     - switch_n_finger is one 0.42 um finger, so that the n switches can be cut to a tenth of their fingers. switch_p_finger is one finger of 4.2 um (see the leaf changes below), so S1 cannot be cut to a tenth of its fingers, so the fault cuts it to one finger of 0.42 um, as the plan's fault table allows. tests/faults/switch_width_tenth.patch does this on the converter's schematic, and the [[fault]] entry ``switch_width_tenth`` passes: the heavy bench gives 0.339 V to 0.404 V at tt, ff_hot, sf_hot and fs_hot with the cut switches, and the block never starts at ss_cold, against 0.468 V to 0.481 V with the full switches. On the tiled block the patch also cuts the floorplan's finger count and draws switch_p_finger 0.42 um wide, and the cut block builds and matches its cut schematic. The fault cannot be judged there yet, because ``vout_heavy`` fails on the clean extracted block at ss_cold, so ``converter_2to1:faults:switch_width_tenth`` stands in signoff/pending.
    * - 3
      - Leakage was budgeted at ff 85 C, while fs 85 C is worse for pfet_01v8_lvt.
      - high where L stays short
@@ -51,12 +51,12 @@ Findings
      - VBOOST-domain PMOS inside a VBB n-well ring short VBOOST to VBB.
      - high
      - The VBOOST group gets its own n-well and n-tap ring on VBOOST.
-     - The switch test cells already tie each n-tap ring to the driver's own supply pin VDRV, apart from every other net, and their lvs passes. In booster_ring the booster's pfets sit in an n-well of their own whose ring is tied to VBOOST, and the plate drivers' n-tap ring is tied to VBB. In level_shifter_ring the shifter's pull-up half sits in an n-tap ring tied to VBOOST, apart from the pull-down half's p-tap ring on VSS. Both lvs runs pass with VBOOST and VBB as separate nets. In the converter's loaded bench VBOOST is 1.4600 V at tt on the schematic, with six flying units a side. The converter's lvs and the same probe after extraction close the row.
+     - The switch test cells already tie each n-tap ring to the driver's own supply pin VDRV, apart from every other net, and their lvs passes. In booster_ring the booster's pfets sit in an n-well of their own whose ring is tied to VBOOST, and the plate drivers' n-tap ring is tied to VBB. In level_shifter_ring the shifter's pull-up half sits in an n-tap ring tied to VBOOST, apart from the pull-down half's p-tap ring on VSS. Both lvs runs pass with VBOOST and VBB as separate nets. In the converter's loaded bench VBOOST is 1.4600 V at tt on the schematic, with six flying units a side. The tiled converter puts the level shifters' pull-up halves, the S2 and S3 drivers' pull-up halves and the booster's pfets in n-tap rings on VBOOST, and its lvs passes with VBOOST and VBB as separate nets. After extraction VBOOST is 1.414 V at tt in the loaded bench, below 1.45 V, so the row stays open until the clock path's wiring is cut.
    * - 8
      - Transistor leaves without taps fail Magic's full DRC alone, and with taps of their own a removed ring breaks no rule.
      - high
      - Transistor leaves carry no taps, and each is signed off inside a ring test cell.
-     - switch_n_ring, switch_p_ring and switch_tg_ring pass ``drc`` in Magic's full rules and the KLayout deck. tests/ring.test shows that the ring closes and that a ring with one segment left out is open. The fault ``guard_ring_removed`` is planted in the converter.
+     - switch_n_ring, switch_p_ring and switch_tg_ring pass ``drc`` in Magic's full rules and the KLayout deck. tests/ring.test shows that the ring closes and that a ring with one segment left out is open. In the converter the fault ``guard_ring_removed`` deletes the n-tap ring around S1's p column, and drc catches it (nwell.4, LU.3).
    * - 9
      - Logic at L 0.5 um or on high-threshold devices is too slow at ss -40 C.
      - high
@@ -66,12 +66,12 @@ Findings
      - Half the flying-cap units unwired gives the same layout if the top plates join by abutment.
      - medium
      - Plates join only along a row, rows reach their net through tiler straps, and no active plate abuts a dummy.
-     - mim_unit's plates stop short of the top and bottom of its box. tests/mim.test builds the MIM test array with one row unstrapped through tests/faults/mim_row_unstrapped.patch. There ``signoff extract`` reports a floating top-plate net and a floating bottom-plate net, and Magic's netlist shows the row's three units on that pair and on nothing else. The fault ``flying_cap_half_unwired`` is planted in the converter.
+     - mim_unit's plates stop short of the top and bottom of its box. tests/mim.test builds the MIM test array with one row unstrapped through tests/faults/mim_row_unstrapped.patch. There ``signoff extract`` reports a floating top-plate net and a floating bottom-plate net, and Magic's netlist shows the row's three units on that pair and on nothing else. In the converter the fault ``flying_cap_half_unwired`` leaves four of the eight CFLY rows off their straps, and lvs catches it with the units on floating nets.
    * - 11
      - A minimum driver inside every 0.42 um finger doubles the gate-drive energy.
      - high
      - The driver is sized for the whole switch, with an input capacitance of at most a quarter of the switch's gate capacitance.
-     - One minimum inverter drives ten fingers. tests/drive.test checks the sizing at device level at every corner: with source and drain grounded and a 1.8 V swing, the driver's input charge is 0.165 to 0.175 of the fingers' gate charge, against a quarter. The stretch row ``switch_n_drive_ratio`` measures the ratio on the extracted switch_n_ring at the boosted S2 and S3 bias, with the test cell's wiring. It reads 0.27 to 0.28, above a quarter (see below). On the converter's schematic the efficiency at tt is 74.56 %, 19.6 points over the 55 % limit against the 10 points asked for. S1 has one driver pair, whose input charge is 0.06 of its gate charge. The extracted efficiency completes the row.
+     - One minimum inverter drives ten fingers. tests/drive.test checks the sizing at device level at every corner: with source and drain grounded and a 1.8 V swing, the driver's input charge is 0.165 to 0.175 of the fingers' gate charge, against a quarter. The stretch row ``switch_n_drive_ratio`` measures the ratio on the extracted switch_n_ring at the boosted S2 and S3 bias, with the test cell's wiring. It reads 0.27 to 0.28, above a quarter (see below). On the converter's schematic the efficiency at tt is 74.56 %, 19.6 points over the 55 % limit against the 10 points asked for. S1 has one driver pair, whose input charge is 0.06 of its gate charge. After extraction the efficiency at tt is 45.87 %, below the limit itself, because the wiring of the clock path, the booster and the flying nodes adds about 78 nA from VBB at 250 kHz (doc/converter_2to1.rst gives the shares). The row stays open.
 
 Leaf changes
 ------------

@@ -1,6 +1,6 @@
 # yampa-cells
 
-yampa-cells is a SKY130 library of hand-drawn Magic leaf cells for harvester power management, and of the blocks that Magic Tcl scripts tile from them. The leaves are switch fingers and their drivers, MIM capacitor units and dummies, guard-ring segments, and the converter's clock path: a non-overlap generator, a level shifter and a gate booster. The first block is a two-phase 2:1 switched-capacitor step-down converter that runs from a 1.0 V backup rail. Its schematic (blocks/converter_2to1/converter_2to1.spice) meets its specification at every corner, and its layout is not tiled yet. While its clock is stopped, in either level, the converter must keep VOUT at or below half of VBB, which the stopped-clock sink (replica_ring) on VOUT does by sinking the leakage of S1, and VBOOST must stay at or below 1.8 V when the clock restarts.
+yampa-cells is a SKY130 library of hand-drawn Magic leaf cells for harvester power management, and of the blocks that Magic Tcl scripts tile from them. The leaves are switch fingers and their drivers, MIM capacitor units and dummies, guard-ring segments, and the converter's clock path: a non-overlap generator, a level shifter and a gate booster. The first block is a two-phase 2:1 switched-capacitor step-down converter that runs from a 1.0 V backup rail. Its schematic (blocks/converter_2to1/converter_2to1.spice) meets its specification at every corner. Its layout, tiled by blocks/converter_2to1/build.tcl, is clean in DRC and LVS, and after extraction it still misses its efficiency rows and, at ss_cold, its heavy-load row. While its clock is stopped, in either level, the converter must keep VOUT at or below half of VBB, which the stopped-clock sink (replica_ring) on VOUT does by sinking the leakage of S1, and VBOOST must stay at or below 1.8 V when the clock restarts.
 
 Every leaf is drawn with Magic's own box, paint and label commands. Its draw script (leaves/NAME.tcl) is the source, and the .mag beside it is the view that the script writes. Each leaf has a SPICE schematic (leaves/NAME.spice) written apart from its layout. Transistor leaves carry no taps, so they are signed off inside test cells that the tiler closes in guard rings.
 
@@ -10,7 +10,7 @@ On a fresh machine you need Magic, netgen, ngspice, KLayout, GNU make, Tcl with 
 
 | Command | What it does |
 |---|---|
-| `make` | Draws every leaf into build/leaves/ and tiles every test cell into build/mag/, each with its GDS in build/gds/ |
+| `make` | Draws every leaf into build/leaves/ and tiles every test cell and block into build/mag/, each with its GDS in build/gds/ |
 | `make test` | Runs the project's own tests (tests/*.test), then `signoff run` on every configuration in signoff/ |
 | `make views` | Copies freshly drawn leaves over the committed leaves/*.mag, after you change a draw script |
 
@@ -24,7 +24,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 |---|---|
 | leaves/ | Leaf draw scripts, their .mag views and their schematics |
 | tiler/ | Magic Tcl procedures that place leaves, close rings, run straps and label ports |
-| blocks/ | Each block's schematic, written apart from its layout |
+| blocks/ | Each block's floorplan script (build.tcl) and its schematic, written apart from the layout |
 | model/ | The converter's output-resistance hand model in Tcl |
 | cells/ | Test cells built by the tiler, with their schematics |
 | benches/ | ngspice testbenches that `signoff` runs on the extracted test cells and the converter, and the converter's rout command bench (benches/rout.tcl) |
@@ -87,7 +87,7 @@ A block reaches the spines of a MIM array from outside the dummy ring with `tile
 
 ## 2:1 converter
 
-The converter is signed off by `signoff run signoff/converter_2to1.toml`. Until it is tiled, every row of its specification is judged on the schematic and stays open in signoff/pending, and doc/converter_2to1.rst gives the schematic figures, the benches and the output-resistance model.
+The converter is signed off by `signoff run signoff/converter_2to1.toml`, on the netlist that Magic extracts from the tiled block. The rows that it still misses stand in signoff/pending with their best figures, and doc/converter_2to1.rst gives the schematic and extracted figures, the benches, the layout and the output-resistance model.
 
 | Bench | Deck | Conditions |
 |---|---|---|
@@ -98,3 +98,4 @@ The converter is signed off by `signoff run signoff/converter_2to1.toml`. Until 
 
 Every bench starts cold, with VBB ramped from 0 V over 2 us and every node at 0 V. A load is ramped in over ten clock periods from the fifth, because a load drawn while VOUT is still at ground pulls VOUT below ground, where the VBOOST domain cannot start.
 
+A block's nets between transistor groups run on metal3 trunks, one per net, that `tiler::bus` reaches from each pin through a metal4 riser. `tiler::riser` refuses a riser within 0.66 um of another net's riser over the same heights, and a pin within 0.8 um of another pin at about its height, where the via stacks' metal3 squares would break the spacing.
