@@ -30,17 +30,12 @@ puts "tie [tiler::mim_tie $array $x $high metal1]"
 tiler::finish tests/cases/plates_build.tcl
 
 # Run Magic's full rules over the cell
-magic::drc style drc(full)
-magic::drc on
-magic::select top cell
-magic::drc check
-magic::drc catchup
-set count [magic::drc list count total]
+source [file join [file dirname [file normalize [info script]]] drc_full.tcl]
+lassign [drc_full] count whys
 puts "drc $count"
 if {$count > 0} {
-    puts "drc why [magic::drc listall why]"
+    puts "drc why $whys"
 }
-magic::drc off
 
 # Extract the cell flat
 magic::extract path build

@@ -5,19 +5,12 @@ magic::path search +build/mag
 magic::load $name -silent
 
 # Run Magic's full rules over the cell and everything in it
-magic::drc style drc(full)
-magic::drc on
-magic::select top cell
-lassign [magic::box values] x1 y1 x2 y2
-magic::box [expr {$x1 - 200}] [expr {$y1 - 200}] [expr {$x2 + 200}] [expr {$y2 + 200}]
-magic::drc check
-magic::drc catchup
-set count [magic::drc list count total]
+source [file join [file dirname [file normalize [info script]]] drc_full.tcl]
+lassign [drc_full] count whys
 puts "drc $count"
 if {$count > 0} {
-    puts "drc why [magic::drc listall why]"
+    puts "drc why $whys"
 }
-magic::drc off
 
 # Report whether one layer of a flattened ring is a closed loop
 # Cut the layer across the top side, delete all that is joined to one edge of

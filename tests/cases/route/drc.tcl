@@ -1,5 +1,7 @@
 # Full rule check of built cells
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] drc_full.tcl]
+
 # Check each cell named on the command line and print its count and the rules it breaks
 tiler::searchpath
 magic::path search +build/mag
@@ -10,15 +12,6 @@ foreach name $argv {
         error "no cell $name in build/mag"
     }
     magic::load $name -silent
-    magic::drc style drc(full)
-    magic::drc on
-    magic::select top cell
-    lassign [magic::box values] x1 y1 x2 y2
-    magic::box [expr {$x1 - 200}] [expr {$y1 - 200}] [expr {$x2 + 200}] [expr {$y2 + 200}]
-    magic::drc check
-    magic::drc catchup
-    set count [magic::drc list count total]
-    set rules [lsort -unique [lmap {why areas} [magic::drc listall why] {set why}]]
-    puts "drc $name $count [join $rules { | }]"
-    magic::drc off
+    lassign [drc_full] count whys
+    puts "drc $name $count [join [lsort -unique $whys] { | }]"
 }
