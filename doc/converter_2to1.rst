@@ -368,6 +368,8 @@ Every share is switched once a period, so it falls with the clock. The same load
 
 A lower clock alone cannot close the rows, because the heavy row runs at ten times the clock and already fails at ss_cold. There the extracted clock path is too slow: the dead time in the loaded bench is 104 ns at the rising edge and 73 ns at the falling edge, against 21 ns on the schematic, because the phase nets now drive their trunks. At 2.5 MHz the block never starts at ss_cold, with or without load. It also fails when it is started at 250 kHz and stepped to 2.5 MHz, and when it is started at 1.5 MHz. The rout bench stops at ss_cold for the same reason, at 4 MHz, and signoff then keeps no rout figure in its values table, which is why the table shows both rout rows as not measured. The command logs of the same run give ``ssl_ratio`` 1.047 to 1.054 and ``fsl_ratio`` 0.922 to 1.047 at the other four corners, inside their windows. The heavy output there is 0.4751 V to 0.4792 V.
 
+A probe run (the extracted netlist of that run at ss_cold in a scratch deck, started at 250 kHz and stepped to 2.5 MHz with no load) shows how the block fails there. Within 0.7 us of the step VBOOST falls from about 1.37 V to 0.85 V, the level shifters' outputs stop switching, S2 and S3 stay off, and VOUT sinks to 0.2 V. The booster test cell alone, in the same way at 2.5 MHz and ss_cold with VOUT held at 0.5 V, keeps VBOOST at 1.41 V. The VBOOST loads of the block (the level shifters and the S2 and S3 drivers with their wiring) therefore take more charge at that clock than the booster gives, and the collapse then feeds on itself.
+
 VBOOST in the loaded bench at tt is 1.414 V after extraction, below the 1.45 V that the review asks for, because the level shifters' and gates' wiring on VBOOST takes more charge from the booster each period.
 
 The clock path therefore needs less switched capacitance and a dead time that does not grow with its load before the block can meet its efficiency rows. Buffering the phase outputs inside the non-overlap leaf, so that its delay chain no longer drives the trunks, and bringing the level shifters next to the switches that they drive are the first steps.
