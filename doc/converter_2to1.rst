@@ -370,6 +370,8 @@ A lower clock alone cannot close the rows, because the heavy row runs at ten tim
 
 A probe run (the extracted netlist of that run at ss_cold in a scratch deck, started at 250 kHz and stepped to 2.5 MHz with no load) shows how the block fails there. Within 0.7 us of the step VBOOST falls from about 1.37 V to 0.85 V, the level shifters' outputs stop switching, S2 and S3 stay off, and VOUT sinks to 0.2 V. The booster test cell alone, in the same way at 2.5 MHz and ss_cold with VOUT held at 0.5 V, keeps VBOOST at 1.41 V. The VBOOST loads of the block (the level shifters and the S2 and S3 drivers with their wiring) therefore take more charge at that clock than the booster gives, and the collapse then feeds on itself.
 
+Further probes on copies of the same netlist narrow it down. Deleting the wiring capacitance of the booster's nets alone (PA, PB, N1, N2 and the inverted clock) lets the stepped block hold VOUT at 0.488 V with no load, while deleting that of N1 and N2 alone, of PA and PB alone, or the couplings between the antiphase nets alone does not. Adding two plate-driver pairs in parallel to each of the PA and PB drivers keeps VBOOST at 1.14 V after the step with no load. With 2 uA drawn, VOUT still falls to 0.31 V with four added pairs, and the cold start at 2.5 MHz still fails with six. The plate drivers are therefore one limit at ss_cold, and the level shifters' slow edge within the shortened phase is the next.
+
 VBOOST in the loaded bench at tt is 1.414 V after extraction, below the 1.45 V that the review asks for, because the level shifters' and gates' wiring on VBOOST takes more charge from the booster each period.
 
 The clock path therefore needs less switched capacitance and a dead time that does not grow with its load before the block can meet its efficiency rows. Buffering the phase outputs inside the non-overlap leaf, so that its delay chain no longer drives the trunks, and bringing the level shifters next to the switches that they drive are the first steps.
