@@ -152,7 +152,7 @@ Results on the schematic
 
 The schematic figures below were taken with CFLY's bottom plates on BOT. The schematic now puts them on TOP, which its netlist does not see, because the kit's MIM model has no bottom-plate capacitance.
 
-The table gives every row at every corner, with its margin to the limit in parentheses. It comes from ``signoff run signoff/converter_2to1.toml`` at commit a847269, and doc/spec_table.tcl writes it from that run's values table. Every locked row is met on the schematic and stays open in signoff/pending until the block is tiled. The stretch row ``ripple`` is missed at every corner, and the stopped rows have no bench yet.
+The table gives every row at every corner, with its margin to the limit in parentheses. It comes from ``signoff run signoff/converter_2to1.toml`` at commit a847269, and doc/spec_table.tcl writes it from that run's values table. Every locked row is met on the schematic. That run judged the schematic alone, because the block was not tiled then. The stretch row ``ripple`` is missed at every corner, and the stopped rows have no bench yet.
 
 .. include:: converter_2to1_figures.rst
 
@@ -285,9 +285,9 @@ At ss_cold the cut block never starts, and stays at the state described under Te
 Open points
 -----------
 
-* The dummy strips of the MIM ring are not in the schematic yet, because their count follows from the floorplan. Both plates of every strip are on VSS.
+* The dummy strips of the MIM ring are not in the schematic. Both plates of every strip are on VSS, and lvs drops such shorted devices, so the tiled block matches without them.
 * The stopped-clock rows (``stopped_output`` and ``stopped_restart``) are in signoff/converter_2to1.toml, and their bench is not written yet.
-* A cold start at 4 MHz or more never lifts VBOOST at ss_cold, so the block must start at a clock of a few hundred kHz. The heavy bench starts cold at 2.5 MHz and passes at every corner.
+* On the schematic a cold start at 4 MHz or more never lifts VBOOST at ss_cold, so the block must start at a clock of a few hundred kHz. The heavy bench starts cold at 2.5 MHz and passes at every corner on the schematic, and fails at ss_cold after extraction (see below).
 
 Layout
 ------
