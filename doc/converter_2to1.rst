@@ -310,7 +310,7 @@ The table comes from ``signoff run signoff/converter_2to1.toml`` at commit 1999b
 
 The DRC, LVS and extraction checks pass, as do the output rows at no load and at 200 nA (with 8 mismatch samples), the no-load current and the area. Two of the three planted faults are caught: ``flying_cap_half_unwired`` by lvs and ``guard_ring_removed`` by drc (nwell.4, LU.3 and diff/tap.8 in Magic's full rules). The third, ``switch_width_tenth``, cannot be judged while ``vout_heavy`` fails on the clean block.
 
-The efficiency rows fail everywhere. At tt the block draws 211 nA from VBB at 200 nA, against 131 nA on the schematic. The table below gives the share of each group of nets, from the loaded bench at tt run again with ngspice on the extracted netlist after the wiring capacitances (the Cw lines) that touch those nets were deleted in a copy. With every wiring capacitance deleted the current is 133.8 nA.
+The efficiency rows fail everywhere. At tt the block draws 211 nA from VBB at 200 nA, against 131 nA on the schematic. The table below gives the share of each group of nets, from the loaded bench at tt run again with ngspice on an extracted netlist of this floorplan after the wiring capacitances (the Cw lines) that touch those nets were deleted in a copy. With every wiring capacitance deleted the current is 133.8 nA.
 
 .. list-table::
    :header-rows: 1
@@ -336,7 +336,7 @@ The efficiency rows fail everywhere. At tt the block draws 211 nA from VBB at 20
    * - non-overlap generator's inner nets
      - 203.6 nA
      - 7.9 nA
-   * - all of them
+   * - every wiring capacitance
      - 133.8 nA
      - 77.7 nA
 
