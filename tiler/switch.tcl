@@ -94,6 +94,7 @@ proc tiler::via_point {instance port} {
 }
 
 # Join driver pins in two rings: a via on each pin, a metal2 drop to a metal3 trunk at the given height
+# Returns the trunk as {x1 x2 y}.
 proc tiler::trunk {points y} {
     set xs {}
     foreach {x py} $points {
@@ -102,7 +103,10 @@ proc tiler::trunk {points y} {
         tiler::via metal2 $x $y
         lappend xs $x
     }
-    tiler::strap metal3 [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    tiler::strap metal3 [list $x1 $y $x2 $y]
+    return [list $x1 $x2 $y]
 }
 
 # Place a switch with its driver halves in two rings, the rings' lower left at x y
@@ -134,9 +138,10 @@ proc tiler::switch_group {kind fingers x y} {
 
     tiler::tie $ndrivers VSS $nring
     tiler::tie $pdrivers VDRV $pring
-    tiler::driver_nets [concat $ndrivers $pdrivers]
+    set nets [tiler::driver_nets [concat $ndrivers $pdrivers]]
     set box [tiler::extent [list [dict get $nring outer] [dict get $pring outer]]]
-    return [dict create column $column nring $nring pring $pring ndrivers $ndrivers pdrivers $pdrivers box $box]
+    return [dict create column $column nring $nring pring $pring ndrivers $ndrivers pdrivers $pdrivers \
+        input [dict get $nets input] box $box]
 }
 
 # Build a switch test cell from one switch group
@@ -156,8 +161,9 @@ proc tiler::driver_nets {drivers} {
         lappend outputs {*}[tiler::via_point $driver OUT]
     }
     set base [lindex [dict get [lindex $drivers 0] box] 1]
-    tiler::trunk $inputs [expr {$base + [tiler::um 0.45]}]
-    tiler::trunk $outputs [expr {$base + [tiler::um 2.0]}]
+    set input [tiler::trunk $inputs [expr {$base + [tiler::um 0.45]}]]
+    set output [tiler::trunk $outputs [expr {$base + [tiler::um 2.0]}]]
+    return [dict create input $input output $output]
 }
 
 # Label a switch test cell: A and B on the row's rails, IN on a driver input, supplies on the rings

@@ -30,14 +30,10 @@ proc side {ring index fraction} {
     return [along [lindex [dict get $ring met1] $index] $fraction]
 }
 
-# Point on a switch's input trunk, which the group runs in metal3 0.45 um above its drivers' base
+# Point at a fraction along a switch's metal3 input trunk, from its n driver to its p driver
 proc switch_input {group fraction} {
-    set ndriver [lindex [dict get $group ndrivers] 0]
-    set pdriver [lindex [dict get $group pdrivers] 0]
-    set x1 [lindex [tiler::via_point $ndriver IN] 0]
-    set x2 [lindex [tiler::via_point $pdriver IN] 0]
-    set x [expr {round($x1 + $fraction * ($x2 - $x1))}]
-    return [list $x [expr {[lindex [dict get $ndriver box] 1] + [tiler::um 0.45]}] metal3]
+    lassign [dict get $group input] x1 x2 y
+    return [list [expr {round($x1 + $fraction * ($x2 - $x1))}] $y metal3]
 }
 
 proc at {instance port {layer metal2}} {
