@@ -96,7 +96,7 @@ proc tiler::centre {rect} {
     return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
 }
 
-# Vertical metal4 risers already drawn: {net x y1 y2}
+# Vertical metal4 risers already drawn: {net x low high pin_y}
 namespace eval tiler {
     variable risers {}
     variable riser_pitch 0.66
@@ -171,12 +171,11 @@ proc tiler::bus {net pins y {reach {}}} {
         lassign $first x1 y1
         lassign $second x2 y2
         if {$x2 - $x1 < [tiler::um $riser_pitch]} {
+            # Fill over the heights that both risers span, which always hold the trunk
             set half [expr {[dict get $tiler::strap_width metal4] / 2}]
-            if {$y1 < $y} {
-                tiler::rect metal4 [expr {$x1 - $half}] [expr {max($y1, $y2) - 33}] [expr {$x2 + $half}] $y
-            } else {
-                tiler::rect metal4 [expr {$x1 - $half}] $y [expr {$x2 + $half}] [expr {min($y1, $y2) + 33}]
-            }
+            set low [expr {max(min($y1, $y), min($y2, $y)) - 33}]
+            set high [expr {min(max($y1, $y), max($y2, $y)) + 33}]
+            tiler::rect metal4 [expr {$x1 - $half}] $low [expr {$x2 + $half}] $high
             tiler::rect metal3 [expr {$x1 - 38}] [expr {$y - 33}] [expr {$x2 + 38}] [expr {$y + 33}]
             tiler::rect metal4 [expr {$x1 - 33}] [expr {$y - 33}] [expr {$x2 + 33}] [expr {$y + 33}]
         }
