@@ -150,7 +150,7 @@ replica_ring holds two switch_p fingers with their gate, source and n-well on VO
 Figures at every corner
 -----------------------
 
-The table below is generated from the values that ``signoff run signoff/leaves.toml`` wrote, with ``tclsh doc/figures.tcl build/signoff/leaves/spec/values.csv doc/leaves_figures.rst "signoff run signoff/leaves.toml"``. The first four rows are locked rows of the leaf specification (switch_n at most 1.5 kohm, switch_p at most 12 kohm and 25 nA, bottom plate at most 2 %). The others are stretch rows without limits, except ``switch_n_drive_ratio``, whose stretch limit of a quarter is missed (see the design review). The conditions of every row are given in its ``about`` text in signoff/leaves.toml.
+The table below is generated from the values that ``signoff run signoff/leaves.toml`` wrote, with ``tclsh doc/spec_table.tcl build/signoff/leaves/spec/values.csv doc/leaves_figures.rst "signoff run signoff/leaves.toml" signoff/leaves.limits.toml signoff/leaves.toml``. The first four rows are locked rows of the leaf specification. The others are stretch rows, most without limits, and ``switch_n_drive_ratio`` misses its stretch limit of a quarter (see the design review). The conditions of every row are given in its ``about`` text in signoff/leaves.toml.
 
 .. include:: leaves_figures.rst
 
