@@ -1,7 +1,7 @@
 * 2:1 converter at a 200 nA load
 xdut vbb 0 clk vout converter_2to1
 
-.param fclk=250k
+.param fclk=100k
 .param period={1/fclk}
 .param iload=200n
 
@@ -15,7 +15,7 @@ iload vout 0 pwl(0 0 {2u+5*period} 0 {2u+15*period} {iload})
 
 .control
 set num_threads=1
-tran 50n 202u 0 uic
+tran 125n 502u 0 uic
 
 * Average over ten whole periods after forty start-up periods
 let t0 = 2u + 40*period

@@ -1,7 +1,7 @@
 * 2:1 converter with no load
 xdut vbb 0 clk vout converter_2to1
 
-.param fclk=250k
+.param fclk=100k
 .param period={1/fclk}
 
 * Start cold: ramp VBB over 2 us, then start the clock
@@ -11,7 +11,7 @@ vclk clk 0 pulse(0 {vdd} 2u 2n 2n {period/2-2n} {period})
 
 .control
 set num_threads=1
-tran 50n 202u 0 uic
+tran 125n 502u 0 uic
 
 * Average over ten whole periods after forty start-up periods
 let t0 = 2u + 40*period

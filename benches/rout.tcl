@@ -24,7 +24,7 @@ namespace eval routbench {
 
     # Warm-up at the loaded bench's clock, long enough for VBOOST to settle at ss_cold
     # A block started cold at a few MHz never lifts VBOOST at ss_cold.
-    variable nominal_fclk 250e3
+    variable nominal_fclk 100e3
     variable warm_periods 10
 }
 

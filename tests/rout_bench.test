@@ -306,7 +306,7 @@ namespace eval benchtest {
         say "bench reads [join [lmap {part number} $units {list $part $number}] {, }]"
         list [expr {$units eq $expected}] [dict get $units cfly] [dict get $units cout] \
             [dict get $units s1] [dict get $units s2] [dict get $units s3] [dict get $units s4]
-    } -result {1 48 48 1 10 10 10}
+    } -result {1 66 24 2 10 10 10}
 
     # Read device sizes
 

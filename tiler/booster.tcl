@@ -1,42 +1,81 @@
 # VBOOST gate booster
 
-# Place the three plate drivers as switch driver halves in two rings, and join their nets
+# Place the plate drivers as switch driver halves in two rings, and join their nets
 # From left to right the inverters make CLKB from CLK, PB from CLKB and PA
 # from CLK, so that PA's crossing is the nearest to a MIM array on the right
 # and PB's the next. CLK and CLKB run in metal3 over the two bands where the
 # rings meet. The ring's lower left lands at x y.
-proc tiler::plate_drivers {x y} {
+# A strength above one puts that many inverters in parallel on each plate. Their
+# PB outputs join in metal3 over the lower ring's bottom band, and their PA
+# outputs over the upper ring's top band.
+proc tiler::plate_drivers {x y {strength 1}} {
+    tiler::check_count $strength "plate drivers need a strength"
     set band [tiler::height guard_ptap]
-    set pair [tiler::pair switch_driver_n switch_driver_p [expr {$x + $band}] [expr {$y + $band}] VSS VDRV 3]
-    lassign [dict get $pair lowers] clkb pb pa
+    set pair [tiler::pair switch_driver_n switch_driver_p [expr {$x + $band}] [expr {$y + $band}] VSS VDRV \
+        [expr {1 + 2 * $strength}]]
+    set lowers [dict get $pair lowers]
+    set uppers [dict get $pair uppers]
+    set clkb [lindex $lowers 0]
+    set pbs [lrange $lowers 1 $strength]
+    set pas [lrange $lowers [expr {$strength + 1}] end]
     set meet [lindex [dict get $pair nring outer] 3]
 
     # Join CLK and CLKB between the inverters
     set clock {}
-    foreach driver [list $clkb $pa] {
+    foreach driver [concat [list $clkb] $pas] {
         lappend clock {*}[tiler::via_point $driver IN]
     }
     tiler::trunk $clock [expr {$meet + $band / 2}]
     set inverse {}
-    lappend inverse {*}[tiler::via_point $clkb OUT] {*}[tiler::via_point $pb IN]
+    lappend inverse {*}[tiler::via_point $clkb OUT]
+    foreach driver $pbs {
+        lappend inverse {*}[tiler::via_point $driver IN]
+    }
     tiler::trunk $inverse [expr {$meet - $band / 2}]
 
+    # Join the parallel outputs of each plate
+    if {$strength > 1} {
+        set outputs {}
+        foreach driver $pbs {
+            lappend outputs {*}[tiler::via_point $driver OUT]
+        }
+        tiler::trunk $outputs [expr {[lindex [dict get $pair nring outer] 1] + $band / 2}]
+        set outputs {}
+        foreach driver [lrange $uppers [expr {$strength + 1}] end] {
+            lappend outputs {*}[tiler::via_point $driver OUT]
+        }
+        tiler::trunk $outputs [expr {[lindex [dict get $pair pring outer] 3] - $band / 2}]
+    }
+
     # Find each plate net on the upper crossing's end
-    set uppers [dict get $pair uppers]
     dict set pair PB [tiler::via_point [lindex $uppers 1] OUT]
-    dict set pair PA [tiler::via_point [lindex $uppers 2] OUT]
+    dict set pair PA [tiler::via_point [lindex $uppers [expr {$strength + 1}]] OUT]
     dict set pair box [list $x $y {*}[lrange [tiler::extent [list [dict get $pair nring outer] [dict get $pair pring outer]]] 2 3]]
     return $pair
 }
 
 # Place the cross-coupled pair: booster_n in a VSS ring, booster_p above it in a VBOOST ring
 # The n half's sources sit on VOUT, so its rail stays off the ring. The ring's lower left lands at x y.
-proc tiler::booster_pair {x y} {
+# With a count above one, the copies' N2 join in metal3 over the lower ring's
+# bottom band and their N1 over the upper ring's top band.
+proc tiler::booster_pair {x y {count 1}} {
     set band [tiler::height guard_ptap]
-    set pair [tiler::pair booster_n booster_p [expr {$x + $band}] [expr {$y + $band}] "" VBOOST]
+    set pair [tiler::pair booster_n booster_p [expr {$x + $band}] [expr {$y + $band}] "" VBOOST $count]
     set upper [dict get $pair upper]
     foreach net {N1 N2} {
         dict set pair $net [tiler::via_point $upper $net]
+    }
+    if {$count > 1} {
+        set points {}
+        foreach lower [dict get $pair lowers] {
+            lappend points {*}[tiler::via_point $lower N2]
+        }
+        tiler::trunk $points [expr {[lindex [dict get $pair nring outer] 1] + $band / 2}]
+        set points {}
+        foreach upper [dict get $pair uppers] {
+            lappend points {*}[tiler::via_point $upper N1]
+        }
+        tiler::trunk $points [expr {[lindex [dict get $pair pring outer] 3] - $band / 2}]
     }
     dict set pair box [list $x $y {*}[lrange [tiler::extent [list [dict get $pair nring outer] [dict get $pair pring outer]]] 2 3]]
     return $pair

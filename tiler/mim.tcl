@@ -138,14 +138,22 @@ proc tiler::mim_straps {plan placed nets {unstrapped {}}} {
         set highest [lindex $placed $last 0]
 
         # Draw the spines over the run's plates
+        # A spine whose net also holds the same side of the run below joins that
+        # run's spine, so the pair of them is reached as one.
         lassign [tiler::pin $lowest BOT] layer x1 low x2 y2
         lassign [tiler::pin $highest BOT] layer x1 y1 x2 high
         tiler::rect metal3 $bot_x1 $low $bot_x2 $high
-        lappend spines [list $botnet metal3 $bot_x1 $low $bot_x2 $high]
+        set joined [tiler::mim_join spines $botnet metal3 $low $high]
+        if {!$joined} {
+            lappend spines [list $botnet metal3 $bot_x1 $low $bot_x2 $high]
+        }
         lassign [tiler::pin $lowest TOP] layer x1 low x2 y2
         lassign [tiler::pin $highest TOP] layer x1 y1 x2 high
         tiler::rect metal4 $top_x1 $low $top_x2 $high
-        lappend spines [list $topnet metal4 $top_x1 $low $top_x2 $high]
+        set joined [tiler::mim_join spines $topnet metal4 $low $high]
+        if {!$joined} {
+            lappend spines [list $topnet metal4 $top_x1 $low $top_x2 $high]
+        }
 
         # Strap each row to them
         for {set r $first} {$r <= $last} {incr r} {
@@ -160,6 +168,25 @@ proc tiler::mim_straps {plan placed nets {unstrapped {}}} {
         }
     }
     return $spines
+}
+
+# Join a new spine to the last spine drawn on its layer when both are on one net
+# Fills the gap between them and stretches the recorded spine over both.
+# Returns 1 when it joined them.
+proc tiler::mim_join {name net layer low high} {
+    upvar 1 $name spines
+    for {set i [expr {[llength $spines] - 1}]} {$i >= 0} {incr i -1} {
+        if {[lindex $spines $i 1] eq $layer} {
+            break
+        }
+    }
+    if {$i < 0 || [lindex $spines $i 0] ne $net} {
+        return 0
+    }
+    lassign [lindex $spines $i] unused unused x1 y1 x2 y2
+    tiler::rect $layer $x1 $y2 $x2 $low
+    lset spines $i [list $net $layer $x1 $y1 $x2 $high]
+    return 1
 }
 
 # Close a ring of dummy strips around the array

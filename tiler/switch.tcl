@@ -33,10 +33,14 @@ proc tiler::driver_count {fingers} {
 # Place one switch as a column: the driver halves of its own kind side by side, its fingers in a row above
 # Their gate rails meet in li at the row's lower edge. The other halves go in the other ring.
 # The drivers sit under the row's left end, or under its right end, nearer a ring to the right.
-proc tiler::switch_column {kind fingers x y {align left}} {
+# An empty driver count takes one driver for every ten fingers.
+proc tiler::switch_column {kind fingers x y {align left} {drivers ""}} {
     set leaf [tiler::finger_leaf $kind]
     set driver [tiler::driver_leaf $kind]
-    set drivers [tiler::driver_count $fingers]
+    if {$drivers eq ""} {
+        set drivers [tiler::driver_count $fingers]
+    }
+    tiler::check_count $drivers "a switch needs a driver count"
     tiler::leaf $leaf
     tiler::leaf $driver
 
@@ -111,15 +115,19 @@ proc tiler::trunk {points y} {
 
 # Place a switch with its driver halves in two rings, the rings' lower left at x y
 # The n-device ring is placed on the left; a p switch puts its partners there.
-proc tiler::switch_group {kind fingers x y} {
-    set count [tiler::driver_count $fingers]
+# An empty driver count takes one driver for every ten fingers.
+proc tiler::switch_group {kind fingers x y {count ""}} {
+    if {$count eq ""} {
+        set count [tiler::driver_count $fingers]
+    }
+    tiler::check_count $count "a switch needs a driver count"
     set other [tiler::other_kind $kind]
     set band [tiler::height guard_ptap]
     set inner_x [expr {$x + $band}]
     set inner_y [expr {$y + $band}]
 
     if {$kind eq "n"} {
-        set column [tiler::switch_column $kind $fingers $inner_x $inner_y right]
+        set column [tiler::switch_column $kind $fingers $inner_x $inner_y right $count]
         set nring [tiler::group_ring ptap [list [dict get $column box]]]
         set px [expr {[lindex [dict get $nring outer] 2] + $band}]
         set partners [tiler::row [tiler::driver_leaf $other] $count $px $inner_y]
@@ -130,7 +138,7 @@ proc tiler::switch_group {kind fingers x y} {
         set partners [tiler::row [tiler::driver_leaf $other] $count $inner_x $inner_y]
         set nring [tiler::group_ring ptap $partners]
         set px [expr {[lindex [dict get $nring outer] 2] + $band}]
-        set column [tiler::switch_column $kind $fingers $px $inner_y]
+        set column [tiler::switch_column $kind $fingers $px $inner_y left $count]
         set pring [tiler::group_ring ntap [list [dict get $column box]]]
         set ndrivers $partners
         set pdrivers [dict get $column drivers]

@@ -3,9 +3,12 @@ tiler::begin converter_2to1
 
 # Counts
 set switch_fingers 10
-set replica_fingers 2
+set s1_fingers 2
+set replica_fingers [expr {2 * $s1_fingers}]
+set plate_strength 3
+set booster_pairs 2
 set array_columns 6
-set array_nets [concat {{N1 PA} {N2 PB}} [lrepeat 8 {BOT TOP}] [lrepeat 8 {VOUT VSS}]]
+set array_nets [concat {{N1 PA} {N2 PB}} [lrepeat 11 {BOT TOP}] {{VBOOST VSS}} [lrepeat 4 {VOUT VSS}]]
 
 # Leave two ring bands between groups, which clears the n-well spacing between rings on different nets
 set band [tiler::height guard_ptap]
@@ -46,11 +49,11 @@ set slot [expr {10 * [tiler::width switch_n_finger] + [tiler::width switch_drive
 # Place the power stage and the booster pair in the lower row, each beside the array side that it reaches
 set x [tiler::um 1.0]
 set s3 [tiler::switch_group n $switch_fingers $x 0]
-set s1 [tiler::switch_group p 1 [expr {$x + $slot}] 0]
+set s1 [tiler::switch_group p $s1_fingers [expr {$x + $slot}] 0 $s1_fingers]
 set x [expr {[lindex [dict get $s1 box] 2] + $gap}]
 set s2 [tiler::switch_group n $switch_fingers $x 0]
 set s4 [tiler::switch_group n $switch_fingers [expr {$x + $slot}] 0]
-set booster [tiler::booster_pair [expr {$x + 2 * $slot}] 0]
+set booster [tiler::booster_pair [expr {$x + 2 * $slot}] 0 $booster_pairs]
 set lower [tiler::extent [list [dict get $s3 box] [dict get $s1 box] [dict get $s2 box] [dict get $s4 box] [dict get $booster box]]]
 
 # Set the channel of trunks above it, one trunk per net
@@ -67,7 +70,7 @@ foreach net $trunks {
 # Place the clock path in the upper row: plate drivers, non-overlap generator, level shifters and the stopped-clock sink
 set y [expr {$base + [tiler::um 0.6]}]
 set x [tiler::um 1.0]
-set plates [tiler::plate_drivers $x $y]
+set plates [tiler::plate_drivers $x $y $plate_strength]
 set x [expr {[lindex [dict get $plates box] 2] + $gap}]
 set nonoverlap [tiler::pair nonoverlap_n nonoverlap_p [expr {$x + $band}] [expr {$y + $band}] VSS VBB]
 set box [tiler::extent [list [dict get $nonoverlap nring outer] [dict get $nonoverlap pring outer]]]
@@ -89,7 +92,7 @@ set column [dict create]
 foreach net {PA PB TOP VSS} offset {1.0 2.0 3.0 4.0} {
     dict set column $net [expr {$ax1 - [tiler::um $offset]}]
 }
-foreach net {N1 N2 BOT VOUT} offset {2.0 3.0 4.0 5.0} {
+foreach net {N1 N2 BOT VBOOST VOUT} offset {2.0 3.0 4.0 5.0 6.0} {
     dict set column $net [expr {$ax2 + [tiler::um $offset]}]
 }
 
@@ -107,7 +110,7 @@ dict set pins VSS [list [side [dict get $s3 nring] 1 0.9] [side [dict get $s2 nr
     [side [dict get $s4 nring] 1 0.9] [side [dict get $s1 nring] 0 0.9] [side [dict get $booster nring] 2 0.02] \
     [side [dict get $plates nring] 0 0.9] [side [dict get $nonoverlap nring] 0 0.02] [side [dict get $shifters nring] 0 0.99] \
     [along [tiler::pin [lindex [dict get $replica row] end] D] 0.8]]
-dict set pins VBB [list [side [dict get $s1 pring] 2 0.9] [rail $s1 S 1.6] [side [dict get $s4 pring] 2 0.9] \
+dict set pins VBB [list [side [dict get $s1 pring] 2 0.9] [rail $s1 S 3.0] [side [dict get $s4 pring] 2 0.9] \
     [side [dict get $plates pring] 2 0.02] [side [dict get $nonoverlap pring] 0 0.98]]
 dict set pins VBOOST [list [side [dict get $s3 pring] 2 0.9] [side [dict get $s2 pring] 2 0.9] \
     [side [dict get $shifters pring] 2 0.52] [side [dict get $booster pring] 2 0.95]]
@@ -119,7 +122,7 @@ dict set pins P1B [list [at $non P1B] [at [lindex $ls 0] IN]]
 dict set pins P2 [list [at $non P2] [at [lindex $ls 1] INB]]
 dict set pins P2B [list [at $non P2B] [at [lindex $ls 1] IN] [switch_input $s4 1]]
 dict set pins L2 [list [at [lindex $ls 0] OUT] [switch_input $s2 1]]
-dict set pins L3 [list [at [lindex $ls 1] OUT] [switch_input $s3 0.7]]
+dict set pins L3 [list [at [lindex $ls 1] OUT] [switch_input $s3 1]]
 
 # Run every net's trunk, out to its column beside the array where it has one
 foreach net $trunks {

@@ -11,10 +11,13 @@ XLS2P P1B P1 X2 X2B L2 VBOOST level_shifter_p
 XLS3N P2B P2 X3 X3B L3 VSS level_shifter_n
 XLS3P P2B P2 X3 X3B L3 VBOOST level_shifter_p
 
-* S1, VBB to TOP in phase 1, driver on VBB
-XD1N P1 G1 VSS switch_driver_n
-XD1P P1 G1 VBB switch_driver_p
-XS1 VBB G1 TOP VBB switch_p_finger
+* S1, VBB to TOP in phase 1, a driver for each finger on VBB
+XD1N1 P1 G1 VSS switch_driver_n
+XD1N2 P1 G1 VSS switch_driver_n
+XD1P1 P1 G1 VBB switch_driver_p
+XD1P2 P1 G1 VBB switch_driver_p
+XS1F1 VBB G1 TOP VBB switch_p_finger
+XS1F2 VBB G1 TOP VBB switch_p_finger
 
 * S2, BOT to VOUT in phase 1, driver on VBOOST
 XD2N L2 G2 VSS switch_driver_n
@@ -58,15 +61,25 @@ XS4F8 VSS G4 BOT VSS switch_n_finger
 XS4F9 VSS G4 BOT VSS switch_n_finger
 XS4F10 VSS G4 BOT VSS switch_n_finger
 
-* Gate booster: plate drivers, cross-coupled pair and flying capacitors
+* Gate booster: plate drivers, cross-coupled pairs and flying capacitors
 XBD1N CLK BCLKB VSS switch_driver_n
 XBD1P CLK BCLKB VBB switch_driver_p
-XBD2N BCLKB PB VSS switch_driver_n
-XBD2P BCLKB PB VBB switch_driver_p
-XBD3N CLK PA VSS switch_driver_n
-XBD3P CLK PA VBB switch_driver_p
-XBN N1 N2 VOUT VSS booster_n
-XBP N1 N2 VBOOST booster_p
+XBD2N1 BCLKB PB VSS switch_driver_n
+XBD2P1 BCLKB PB VBB switch_driver_p
+XBD2N2 BCLKB PB VSS switch_driver_n
+XBD2P2 BCLKB PB VBB switch_driver_p
+XBD2N3 BCLKB PB VSS switch_driver_n
+XBD2P3 BCLKB PB VBB switch_driver_p
+XBD3N1 CLK PA VSS switch_driver_n
+XBD3P1 CLK PA VBB switch_driver_p
+XBD3N2 CLK PA VSS switch_driver_n
+XBD3P2 CLK PA VBB switch_driver_p
+XBD3N3 CLK PA VSS switch_driver_n
+XBD3P3 CLK PA VBB switch_driver_p
+XBN1 N1 N2 VOUT VSS booster_n
+XBN2 N1 N2 VOUT VSS booster_n
+XBP1 N1 N2 VBOOST booster_p
+XBP2 N1 N2 VBOOST booster_p
 XCA1 N1 PA mim_unit
 XCA2 N1 PA mim_unit
 XCA3 N1 PA mim_unit
@@ -80,9 +93,19 @@ XCB4 N2 PB mim_unit
 XCB5 N2 PB mim_unit
 XCB6 N2 PB mim_unit
 
-* Stopped-clock sink, two off fingers from VOUT to VSS
+* VBOOST hold capacitor
+XCH1 VBOOST VSS mim_unit
+XCH2 VBOOST VSS mim_unit
+XCH3 VBOOST VSS mim_unit
+XCH4 VBOOST VSS mim_unit
+XCH5 VBOOST VSS mim_unit
+XCH6 VBOOST VSS mim_unit
+
+* Stopped-clock sink, two off fingers from VOUT to VSS for each finger of S1
 XR1 VOUT VOUT VSS VOUT switch_p_finger
 XR2 VOUT VOUT VSS VOUT switch_p_finger
+XR3 VOUT VOUT VSS VOUT switch_p_finger
+XR4 VOUT VOUT VSS VOUT switch_p_finger
 
 * Flying capacitor, bottom plates on TOP
 XCF1 BOT TOP mim_unit
@@ -133,6 +156,24 @@ XCF45 BOT TOP mim_unit
 XCF46 BOT TOP mim_unit
 XCF47 BOT TOP mim_unit
 XCF48 BOT TOP mim_unit
+XCF49 BOT TOP mim_unit
+XCF50 BOT TOP mim_unit
+XCF51 BOT TOP mim_unit
+XCF52 BOT TOP mim_unit
+XCF53 BOT TOP mim_unit
+XCF54 BOT TOP mim_unit
+XCF55 BOT TOP mim_unit
+XCF56 BOT TOP mim_unit
+XCF57 BOT TOP mim_unit
+XCF58 BOT TOP mim_unit
+XCF59 BOT TOP mim_unit
+XCF60 BOT TOP mim_unit
+XCF61 BOT TOP mim_unit
+XCF62 BOT TOP mim_unit
+XCF63 BOT TOP mim_unit
+XCF64 BOT TOP mim_unit
+XCF65 BOT TOP mim_unit
+XCF66 BOT TOP mim_unit
 
 * Output capacitor, bottom plates on VSS
 XCO1 VOUT VSS mim_unit
@@ -159,28 +200,4 @@ XCO21 VOUT VSS mim_unit
 XCO22 VOUT VSS mim_unit
 XCO23 VOUT VSS mim_unit
 XCO24 VOUT VSS mim_unit
-XCO25 VOUT VSS mim_unit
-XCO26 VOUT VSS mim_unit
-XCO27 VOUT VSS mim_unit
-XCO28 VOUT VSS mim_unit
-XCO29 VOUT VSS mim_unit
-XCO30 VOUT VSS mim_unit
-XCO31 VOUT VSS mim_unit
-XCO32 VOUT VSS mim_unit
-XCO33 VOUT VSS mim_unit
-XCO34 VOUT VSS mim_unit
-XCO35 VOUT VSS mim_unit
-XCO36 VOUT VSS mim_unit
-XCO37 VOUT VSS mim_unit
-XCO38 VOUT VSS mim_unit
-XCO39 VOUT VSS mim_unit
-XCO40 VOUT VSS mim_unit
-XCO41 VOUT VSS mim_unit
-XCO42 VOUT VSS mim_unit
-XCO43 VOUT VSS mim_unit
-XCO44 VOUT VSS mim_unit
-XCO45 VOUT VSS mim_unit
-XCO46 VOUT VSS mim_unit
-XCO47 VOUT VSS mim_unit
-XCO48 VOUT VSS mim_unit
 .ends converter_2to1
