@@ -181,18 +181,20 @@ proc routbench::joins {nets a b} {
     return [expr {($first eq $a && $second eq $b) || ($first eq $b && $second eq $a)}]
 }
 
-# Gather the flying and output MIM devices, the parasitic capacitance and the switch fingers
+# Gather the flying, output and booster MIM devices, the parasitic capacitance and the switch fingers
 proc routbench::survey {devices} {
-    set survey [dict create cfly {} cout {} cfly_wire 0.0 cout_wire 0.0 cbot 0.0 s1 {} s2 {} s3 {} s4 {}]
+    set survey [dict create cfly {} cout {} boost1 {} boost2 {} cfly_wire 0.0 cout_wire 0.0 \
+        boost1_wire 0.0 boost2_wire 0.0 cbot 0.0 s1 {} s2 {} s3 {} s4 {}]
     foreach device $devices {
         lassign $device kind model nets params
         if {$kind eq "c"} {
             set value [dict get $params value]
-            if {[routbench::joins $nets top bot]} {
-                dict set survey cfly_wire [expr {[dict get $survey cfly_wire] + $value}]
-            } elseif {[routbench::joins $nets vout vss]} {
-                dict set survey cout_wire [expr {[dict get $survey cout_wire] + $value}]
-            } elseif {[routbench::joins $nets top vss] || [routbench::joins $nets bot vss]} {
+            foreach {part a b} {cfly_wire top bot cout_wire vout vss boost1_wire n1 pa boost2_wire n2 pb} {
+                if {[routbench::joins $nets $a $b]} {
+                    dict set survey $part [expr {[dict get $survey $part] + $value}]
+                }
+            }
+            if {[routbench::joins $nets top vss] || [routbench::joins $nets bot vss]} {
                 dict set survey cbot [expr {[dict get $survey cbot] + $value}]
             }
             continue
@@ -203,10 +205,10 @@ proc routbench::survey {devices} {
         switch -- $model {
             sky130_fd_pr__cap_mim_m3_1 {
                 set size [routbench::size $params]
-                if {[routbench::joins $nets top bot]} {
-                    dict lappend survey cfly $size
-                } elseif {[routbench::joins $nets vout vss]} {
-                    dict lappend survey cout $size
+                foreach {part a b} {cfly top bot cout vout vss boost1 n1 pa boost2 n2 pb} {
+                    if {[routbench::joins $nets $a $b]} {
+                        dict lappend survey $part $size
+                    }
                 }
             }
             sky130_fd_pr__pfet_01v8_lvt {
@@ -458,6 +460,18 @@ proc routbench::resistances {name survey vout vboost} {
     return [routbench::figures $figures {r_s1 r_s2 r_s3 r_s4} $name]
 }
 
+# Output capacitance that the stage sees, with the booster's flying capacitors
+# The booster resets the low flying node to VOUT, so in each half period one of
+# its two capacitors stands on VOUT beside COUT and shares the output's ripple.
+proc routbench::output_capacitance {cout boost1 boost2} {
+    foreach value [list $cout $boost1 $boost2] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "a capacitance is a number of zero or more, not \"$value\""
+        }
+    }
+    return [expr {$cout + ($boost1 + $boost2) / 2.0}]
+}
+
 # Evaluate the model for one run
 proc routbench::model {capacitance resistances run fclk} {
     lassign $capacitance cfly cout cbot
@@ -480,9 +494,20 @@ proc routbench::main {} {
     set survey [routbench::survey $devices]
     set cfly [expr {[routbench::mim_capacitance [dict get $survey cfly]] + [dict get $survey cfly_wire]}]
     set cout [expr {[routbench::mim_capacitance [dict get $survey cout]] + [dict get $survey cout_wire]}]
-    set capacitance [list $cfly $cout [dict get $survey cbot]]
-    routbench::say [format "CFLY %.3f pF, COUT %.3f pF, flying-node parasitics %.1f fF" \
-        [expr {$cfly / 1e-12}] [expr {$cout / 1e-12}] [expr {[dict get $survey cbot] / 1e-15}]]
+    set boost {}
+    foreach side {boost1 boost2} {
+        set units 0.0
+        if {[llength [dict get $survey $side]] > 0} {
+            set units [routbench::mim_capacitance [dict get $survey $side]]
+        }
+        lappend boost [expr {$units + [dict get $survey ${side}_wire]}]
+    }
+    set cout_seen [routbench::output_capacitance $cout {*}$boost]
+    set capacitance [list $cfly $cout_seen [dict get $survey cbot]]
+    routbench::say [format "CFLY %.3f pF, COUT %.3f pF, booster capacitors %.3f and %.3f pF, flying-node parasitics %.1f fF" \
+        [expr {$cfly / 1e-12}] [expr {$cout / 1e-12}] [expr {[lindex $boost 0] / 1e-12}] [expr {[lindex $boost 1] / 1e-12}] \
+        [expr {[dict get $survey cbot] / 1e-15}]]
+    routbench::say [format "COUT as the stage sees it %.3f pF" [expr {$cout_seen / 1e-12}]]
 
     # Slow clock
     routbench::say "block at [expr {$slow_fclk / 1e3}] kHz"

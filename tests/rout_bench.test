@@ -262,12 +262,41 @@ namespace eval benchtest {
         list $units [lmap size [dict get $survey cout] {format "%g %g" {*}[lrange $size 0 1]}]
     } -result {{{cfly 3} {cout 2} {s1 2} {s2 2} {s3 2} {s4 2}} {{10 10} {5 5}}}
 
-    test routbench-survey-2 {C elements go into cfly_wire, cout_wire and cbot} -body {
+    test routbench-survey-2 {C elements go into cfly_wire, cout_wire, the booster sides and cbot} -body {
         set survey [routbench::survey [flat survey converter_2to1]]
-        lmap part {cfly_wire cout_wire cbot} {format "%s %.4g" $part [expr {[dict get $survey $part] / 1e-15}]}
-    } -result {{cfly_wire 8} {cout_wire 7} {cbot 3}}
+        lmap part {cfly_wire cout_wire boost1_wire boost2_wire cbot} {
+            format "%s %.4g" $part [expr {[dict get $survey $part] / 1e-15}]
+        }
+    } -result {{cfly_wire 8} {cout_wire 7} {boost1_wire 4} {boost2_wire 6} {cbot 3}}
 
-    set index 2
+    test routbench-survey-3 {booster units on each side in either terminal order} -body {
+        set survey [routbench::survey [flat survey converter_2to1]]
+        lmap part {boost1 boost2} {list $part [units [dict get $survey $part]]}
+    } -result {{boost1 2} {boost2 1}}
+
+    # Output capacitance with the booster
+
+    test routbench-output-1 {COUT gains the mean of the two booster sides, by hand} -body {
+        format %.4g [expr {[routbench::output_capacitance 5e-12 1e-12 2e-12] / 1e-12}]
+    } -result 6.5
+
+    test routbench-output-2 {the booster sides in either order give the same COUT} -body {
+        expr {[routbench::output_capacitance 5e-12 1e-12 2e-12] == [routbench::output_capacitance 5e-12 2e-12 1e-12]}
+    } -result 1
+
+    test routbench-output-3 {no booster leaves COUT as it is} -body {
+        format %.4g [expr {[routbench::output_capacitance 5e-12 0 0] / 1e-12}]
+    } -result 5
+
+    test routbench-output-4 {a negative capacitance fails} -body {
+        routbench::output_capacitance 5e-12 -1e-15 1e-12
+    } -returnCodes error -result {a capacitance is a number of zero or more, not "-1e-15"}
+
+    test routbench-output-5 {a garbled capacitance fails} -body {
+        routbench::output_capacitance 5e-12 1p 1e-12
+    } -returnCodes error -result {a capacitance is a number of zero or more, not "1p"}
+
+    set index 3
     foreach {part model a b} {
         cfly sky130_fd_pr__cap_mim_m3_1 top bot
         cout sky130_fd_pr__cap_mim_m3_1 vout vss

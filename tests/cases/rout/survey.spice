@@ -8,6 +8,11 @@ XCO1 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCO2 VSS VOUT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCH VBOOST VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+* Booster MIM units, one side with more units than the other
+XCA1 N1 PA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCA2 PA N1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCB1 PB N2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * Switches, each with drain and source swapped once
 XS1A VBB G1 TOP VBB sky130_fd_pr__pfet_01v8_lvt w=4.2 l=1
 XS1B TOP G1 VBB VBB sky130_fd_pr__pfet_01v8_lvt w=4.2 l=1
@@ -30,4 +35,7 @@ C3 TOP VSS 2f
 C4 VSS BOT 1f
 C5 VOUT VSS 7f
 C6 TOP VOUT 11f
+C7 PA N1 4f
+C8 N2 PB 6f
+C9 N1 VSS 13f
 .ends converter_2to1
