@@ -58,7 +58,7 @@ set lower [tiler::extent [list [dict get $s3 box] [dict get $s1 box] [dict get $
 
 # Set the channel of trunks above it, one trunk per net
 # Nets of the lower row sit at the bottom and nets of the upper row at the top, so that risers from the two rows seldom pass one another.
-set trunks {N2 VOUT TOP BOT N1 VSS VBB P1 P2B L3 CLK PA VBOOST L2 P1B P2 PB}
+set trunks {N2 VOUT TOP BOT N1 VSS VBB P1 P2B L3 CLK VBOOST PA L2 P1B P2 PB}
 set pitch [tiler::um 0.8]
 set base [expr {[lindex $lower 3] + [tiler::um 1.2]}]
 set level [dict create]
@@ -112,7 +112,7 @@ dict set pins VSS [list [side [dict get $s3 nring] 1 0.9] [side [dict get $s2 nr
     [along [tiler::pin [lindex [dict get $replica row] end] D] 0.8]]
 dict set pins VBB [list [side [dict get $s1 pring] 2 0.9] [rail $s1 S 3.0] [side [dict get $s4 pring] 2 0.9] \
     [side [dict get $plates pring] 2 0.02] [side [dict get $nonoverlap pring] 0 0.98]]
-dict set pins VBOOST [list [side [dict get $s3 pring] 2 0.65] [side [dict get $s2 pring] 2 0.9] \
+dict set pins VBOOST [list [side [dict get $s3 pring] 2 0.9] [side [dict get $s2 pring] 2 0.9] \
     [side [dict get $shifters pring] 2 0.52] [side [dict get $booster pring] 2 0.95]]
 dict set pins CLK [list [at $non CLK] [at [lindex [dict get $plates lowers] 0] IN]]
 dict set pins PA [list [list {*}[dict get $plates PA] metal2]]
