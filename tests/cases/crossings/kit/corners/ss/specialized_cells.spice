@@ -1,0 +1,1 @@
+* stand-in for the kit's corners/ss/specialized_cells.spice
