@@ -30,7 +30,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 | benches/ | ngspice testbenches that `signoff` runs on the extracted test cells and the converter, and the converter's rout command bench (benches/rout.tcl) |
 | signoff/ | Sign-off configurations, the locked limits files and the list of open items |
 | tests/ | tcltest files; tests/cases/ holds inputs the project writes, tests/faults/ deliberate test bugs |
-| studies/ | ngspice sweeps behind design choices, run with `studies/run.sh DECK CORNER TEMP` |
+| studies/ | ngspice sweeps behind design choices, run with `studies/run.sh DECK CORNER TEMP`, and the converter's crossing study, run with `tclsh studies/crossings/run.tcl` (doc/crossings.rst) |
 | doc/ | The leaf datasheet (doc/leaves.rst) and the converter datasheet (doc/converter_2to1.rst), whose figure tables doc/spec_table.tcl generates from signoff's values tables, the crossing runs and the design review |
 
 ## Leaves
