@@ -8,7 +8,7 @@ set replica_fingers [expr {2 * $s1_fingers}]
 set plate_strength 3
 set booster_pairs 2
 set array_columns 6
-set array_nets [concat {{N1 PA} {N2 PB}} [lrepeat 11 {BOT TOP}] {{VBOOST VSS}} [lrepeat 4 {VOUT VSS}]]
+set array_nets [concat {{N1 PA} {N2 PB}} [lrepeat 11 {BOT TOP}] {{VOUT VBOOST}} [lrepeat 4 {VOUT VSS}]]
 
 # Leave two ring bands between groups, which clears the n-well spacing between rings on different nets
 set band [tiler::height guard_ptap]
@@ -89,10 +89,10 @@ lassign [dict get $array box] ax1 ay1 ax2 ay2
 
 # Columns beside the array, the lowest row's net nearest to it
 set column [dict create]
-foreach net {PA PB TOP VSS} offset {1.0 2.0 3.0 4.0} {
+foreach net {PA PB TOP VBOOST VSS} offset {1.0 2.0 3.0 4.0 5.0} {
     dict set column $net [expr {$ax1 - [tiler::um $offset]}]
 }
-foreach net {N1 N2 BOT VBOOST VOUT} offset {2.0 3.0 4.0 5.0 6.0} {
+foreach net {N1 N2 BOT VOUT} offset {2.0 3.0 4.0 5.0} {
     dict set column $net [expr {$ax2 + [tiler::um $offset]}]
 }
 

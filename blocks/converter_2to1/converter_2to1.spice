@@ -93,13 +93,13 @@ XCB4 N2 PB mim_unit
 XCB5 N2 PB mim_unit
 XCB6 N2 PB mim_unit
 
-* VBOOST hold capacitor
-XCH1 VBOOST VSS mim_unit
-XCH2 VBOOST VSS mim_unit
-XCH3 VBOOST VSS mim_unit
-XCH4 VBOOST VSS mim_unit
-XCH5 VBOOST VSS mim_unit
-XCH6 VBOOST VSS mim_unit
+* VBOOST hold capacitor, on VOUT so that charging it takes nothing from the output
+XCH1 VOUT VBOOST mim_unit
+XCH2 VOUT VBOOST mim_unit
+XCH3 VOUT VBOOST mim_unit
+XCH4 VOUT VBOOST mim_unit
+XCH5 VOUT VBOOST mim_unit
+XCH6 VOUT VBOOST mim_unit
 
 * Stopped-clock sink, two off fingers from VOUT to VSS for each finger of S1
 XR1 VOUT VOUT VSS VOUT switch_p_finger
