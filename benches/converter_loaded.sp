@@ -30,8 +30,10 @@ meas tran vout_min min v(vout) from=$&t0 to=$&t1
 meas tran vboost_avg avg v(xdut.vboost) from=$&t0 to=$&t1
 
 * Time both dead times in the last period of the window, at half of VBB
+* Each search starts a quarter period before its clock edge, because a phase
+* that falls within the step after a search start at the edge is not found.
 let half = v(vbb)[length(v(vbb))-1]/2
-let rise_edge = t1 - period
+let rise_edge = t1 - period - period/4
 let fall_edge = rise_edge + period/2
 meas tran p2_fall when v(xdut.p2)=$&half fall=1 td=$&rise_edge
 meas tran p1_rise when v(xdut.p1)=$&half rise=1 td=$&rise_edge

@@ -1,6 +1,6 @@
 # yampa-cells
 
-yampa-cells is a SKY130 library of hand-drawn Magic leaf cells for harvester power management, and of the blocks that Magic Tcl scripts tile from them. The leaves are switch fingers and their drivers, MIM capacitor units and dummies, guard-ring segments, and the converter's clock path: a non-overlap generator, a level shifter and a gate booster. The first block is a two-phase 2:1 switched-capacitor step-down converter that runs from a 1.0 V backup rail. Its schematic (blocks/converter_2to1/converter_2to1.spice) meets its specification at every corner. Its layout, tiled by blocks/converter_2to1/build.tcl, is clean in DRC and LVS, and after extraction it still misses its efficiency rows and, at ss_cold, its heavy-load row. While its clock is stopped, in either level, the converter must keep VOUT at or below half of VBB, which the stopped-clock sink (replica_ring) on VOUT does by sinking the leakage of S1, and VBOOST must stay at or below 1.8 V when the clock restarts.
+yampa-cells is a SKY130 library of hand-drawn Magic leaf cells for harvester power management, and of the blocks that Magic Tcl scripts tile from them. The leaves are switch fingers and their drivers, MIM capacitor units and dummies, guard-ring segments, and the converter's clock path: a non-overlap generator, a level shifter and a gate booster. The first block is a two-phase 2:1 switched-capacitor step-down converter that runs from a 1.0 V backup rail. Its schematic (blocks/converter_2to1/converter_2to1.spice) meets its specification at every corner. Its layout, tiled by blocks/converter_2to1/build.tcl, is clean in DRC and LVS and meets every locked row of its specification after extraction. While its clock is stopped, in either level, the converter must keep VOUT at or below half of VBB, which the stopped-clock sink (replica_ring) on VOUT does by sinking the leakage of S1, and VBOOST must stay at or below 1.8 V when the clock restarts.
 
 Every leaf is drawn with Magic's own box, paint and label commands. Its draw script (leaves/NAME.tcl) is the source, and the .mag beside it is the view that the script writes. Each leaf has a SPICE schematic (leaves/NAME.spice) written apart from its layout. Transistor leaves carry no taps, so they are signed off inside test cells that the tiler closes in guard rings.
 
@@ -87,15 +87,15 @@ A block reaches the spines of a MIM array from outside the dummy ring with `tile
 
 ## 2:1 converter
 
-The converter is signed off by `signoff run signoff/converter_2to1.toml`, on the netlist that Magic extracts from the tiled block. The rows that it still misses stand in signoff/pending with their best figures, and doc/converter_2to1.rst gives the schematic and extracted figures, the benches, the layout and the output-resistance model.
+The converter is signed off by `signoff run signoff/converter_2to1.toml`, on the netlist that Magic extracts from the tiled block. Rows that are not yet met stand in signoff/pending with their best figures, and doc/converter_2to1.rst gives the extracted figures, the benches, the layout and the output-resistance model.
 
 | Bench | Deck | Conditions |
 |---|---|---|
-| unloaded | benches/converter_unloaded.sp | no load, CLK at 250 kHz |
-| loaded | benches/converter_loaded.sp | 200 nA, CLK at 250 kHz |
-| heavy | benches/converter_heavy.sp | 2 uA, CLK at 2.5 MHz |
+| unloaded | benches/converter_unloaded.sp | no load, CLK at 100 kHz |
+| loaded | benches/converter_loaded.sp | 200 nA, CLK at 100 kHz |
+| heavy | benches/converter_heavy.sp | 2 uA, CLK started at 100 kHz and raised to 1 MHz after five periods |
 | rout | benches/rout.tcl | a command bench: the block at 25 kHz and at a fast clock chosen for each corner, against model/rout.tcl |
 
-Every bench starts cold, with VBB ramped from 0 V over 2 us and every node at 0 V. A load is ramped in over ten clock periods from the fifth, because a load drawn while VOUT is still at ground pulls VOUT below ground, where the VBOOST domain cannot start.
+Every bench starts cold, with VBB ramped from 0 V over 2 us and every node at 0 V, at the nominal 100 kHz clock. A block started cold at the raised clock never starts at ss_cold, so the heavy bench raises its clock only once the block runs. A load is ramped in over ten clock periods from the fifth, because a load drawn while VOUT is still at ground pulls VOUT below ground, where the VBOOST domain cannot start.
 
 A block's nets between transistor groups run on metal3 trunks, one per net, that `tiler::bus` reaches from each pin through a metal4 riser. `tiler::riser` refuses a riser within 0.66 um of another net's riser over the same heights, and a pin within 0.8 um of another pin at about its height, where the via stacks' metal3 squares would break the spacing.
