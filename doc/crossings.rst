@@ -46,18 +46,18 @@ A figure that is missing or garbled fails its case, and so does any ngspice erro
 
 .. include:: crossings_figures.rst
 
-Every crossing passes except ss at -40 C with VBB 0.9 V. VBOOST stays at or below 1.65 V in every case. At VBB 1.1 V its highest value is 1.5569 V, in the unloaded run at fs 85 C, where its mean is 1.5493 V. The efficiency margin is smallest at fs 85 C and 1.1 V, with 46.42 % against 45 %. The unloaded VBB current at fs 85 C and 1.1 V is 109.1 nA. Both runs with the MIM capacitors at their high corner pass, with ratios of 0.9753 at ss -40 C and 0.9763 at ff 85 C.
+Every crossing passes. VBOOST stays at or below 1.65 V in every case, with its highest value, 1.5580 V, in the unloaded run at fs 85 C and 1.1 V. The efficiency margin is smallest at fs 85 C and 1.1 V, with 46.49 % against 45 %. The unloaded VBB current at fs 85 C and 1.1 V is 108.9 nA. Both runs with the MIM capacitors at their high corner pass, with ratios of 0.9757 at ss -40 C and 0.9756 at ff 85 C.
 
 Start-up at ss, -40 C and VBB 0.9 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The extracted block never starts at ss, -40 C and VBB 0.9 V. The loaded bench ends with VOUT at -0.3797 V, a ratio of -0.8438, an efficiency of -72.53 % and VBOOST at 0.4682 V. With no load (the probe ss_cold_unloaded_0v9) VOUT settles at -0.1687 V, so the load is not the cause. The same corner starts at VBB 0.95 V (VOUT 0.4575 V, 62.51 %) and at 1.0 V (0.4843 V, 61.68 %).
+The first run of the study, at commit c1f34d4, found that the block never started at ss, -40 C and VBB 0.9 V. The loaded bench ended with VOUT at -0.3797 V and VBOOST at 0.4682 V, and with no load VOUT settled at -0.1687 V. The same corner started at VBB 0.95 V and at 1.0 V.
 
-The waveform figures that follow were read from ``tclsh studies/crossings/run.tcl --waves ss_cold_0v9 ss_cold_0v95 ss_cold_1v0 ss_cold_unloaded_0v9`` at commit c1f34d4b89e3. S2 and S3 pass VOUT, so their gates G2 and G3 are driven from VBOOST through the level shifters, and at a cold start only the booster lifts VBOOST. During the first periods the booster's n pair charges its low flying node from VOUT, which pulls VOUT below ground, to about -0.12 V, at every VBB of this corner and before the load is ramped in. At 1.0 V VBOOST reaches 0.74 V at 15.0 us, in the second period. Both level shifters then flip, G3 passes VBB/2 at 20.8 us and G2 at 24.4 us, and VOUT first reaches 0.46 V at 36.1 us. At 0.95 V VBOOST reaches 0.74 V at 22.5 us, and G2 and G3 pass VBB/2 at 27.1 us and 31.0 us.
+The waveforms of that run, read with ``tclsh studies/crossings/run.tcl --waves ss_cold_0v9``, showed the cause. S2 and S3 pass VOUT, so their gates are driven from VBOOST through the level shifters, and at a cold start only the booster lifts VBOOST. Its n pair refills the low flying node from VOUT, and at that commit VBOOST's hold capacitor stood on VSS, so the charge that lifted VBOOST came out of VOUT and pulled it below ground, to about -0.12 V. At 0.9 V VBOOST then peaked at 0.728 V, the level shifters' latch nodes reached only 0.60 V, and the gates of S2 and S3 never rose above 0.21 V. The block stayed in that state while the clock path kept running.
 
-At 0.9 V VBOOST peaks at 0.728 V at 36.2 us, in the fourth period. The latch nodes X2B and X3B, which drive the level shifters' output inverters, reach only 0.60 V. L2 and L3 stay near VBOOST in both phases, and G2 and G3 never rise above 0.21 V. S2 and S3 therefore stay open, CFLY never delivers charge to VOUT, and the booster keeps drawing from it. VBOOST falls with VOUT to about 0.47 V, and the block stays in that state. The ramped load then takes VOUT to -0.38 V, where it is most likely held by the forward-biased junctions on VOUT. The clock path keeps working. P1 and P2 swing from rail to rail, with dead times of 711.6 ns and 418.8 ns against the 5 us half period.
+The hold capacitor now stands between VBOOST and VOUT (blocks/converter_2to1/converter_2to1.spice), so the charge that lifts VBOOST against VOUT returns to VOUT through the same capacitor. With that change the case passes, with VOUT at 0.4268 V (0.9484 of VBB/2) and VBOOST at 1.2175 V, and the rest of the table is unchanged to within a few millivolts. The case is kept as the row ``vout_loaded_low_supply`` of signoff/converter_2to1.toml, which runs the loaded bench at ss_cold with VBB 0.9 V in every sign-off and asks for at least 0.414 V.
 
-The cause is the start-up margin of the VBOOST domain. With VBOOST at 0.73 V, the level shifters' stacked pfet pull-ups and their standard-threshold output stages are too weak at ss, -40 C to flip within a half period, and the margin runs out between VBB 0.9 V and 0.95 V. The level shifter's own crossing runs below hold VBOOST at 1.5 times VBB, so they cannot show this.
+The first run after that change, at commit 80aae63, also lost the fs 85 C, 1.1 V case to the loaded bench's dead-time measure, which started its search exactly at the clock edge and missed a phase that fell within the first time step. The searches now start a quarter period before their edges.
 
 Clock path
 ----------
