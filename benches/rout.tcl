@@ -9,7 +9,8 @@ namespace eval routbench {
     variable slow_fclk 25e3
     variable slow_steps {50e-9 100e-9}
     variable fast_steps {1e-6 3e-6}
-    variable fast_choices {2.5e6 3.15e6 4e6 5e6 6.3e6 8e6 10e6}
+    # The lowest is the heavy bench's clock, ten times the nominal clock
+    variable fast_choices {1e6 1.25e6 1.6e6 2e6 2.5e6 3.15e6 4e6 5e6 6.3e6 8e6 10e6}
     variable fast_share [expr {1.0 / 3}]
     variable slow_share 0.9
 

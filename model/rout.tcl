@@ -45,6 +45,25 @@ proc rout::slow {cfly cout fclk} {
     return $slow
 }
 
+# Work out the droop of COUT alone while both phases are open
+# During each dead time CFLY floats and the load drains COUT only. With the switches
+# ideal, charge balance over a period gives (2 C td + Co T)^2 / (4 C Co T (C + Co)) in all,
+# which is the slow-switching limit plus td (C td f + Co) / (Co (C + Co)).
+proc rout::dead {cfly cout fclk tdead} {
+    set cfly [rout::positive cfly $cfly]
+    set cout [rout::positive cout $cout]
+    set fclk [rout::positive fclk $fclk]
+    set dead [rout::nonnegative tdead $tdead]
+    if {$dead >= 0.5 / $fclk} {
+        error "rout: tdead must be below 1/(2 fclk) = [expr {0.5 / $fclk}], not $tdead"
+    }
+    set droop [expr {$dead * ($cfly * $dead * $fclk + $cout) / ($cout * ($cfly + $cout))}]
+    if {$droop == Inf} {
+        error "rout: cfly $cfly and cout $cout give no finite dead-time droop"
+    }
+    return $droop
+}
+
 # Work out the fast-switching limit with each phase shortened by the dead time
 # Every switch carries half of the output charge in its own phase.
 proc rout::fast {r1 r2 r3 r4 fclk tdead} {
@@ -91,15 +110,16 @@ proc rout::model {inputs} {
     set cbot [rout::nonnegative cbot $cbot]
 
     set slow [rout::slow $cfly $cout $fclk]
+    set dead [rout::dead $cfly $cout $fclk $tdead]
     set fast [rout::fast $r1 $r2 $r3 $r4 $fclk $tdead]
-    # Add the two limits
+    # Add the two limits and the droop
     # With COUT equal to CFLY the exact periodic solution of the ideal-switch circuit lies between
-    # this sum and the root of the sum of squares, nearer the sum.
-    set combined [expr {$slow + $fast}]
+    # the sum of the limits and the root of the sum of their squares, nearer the sum.
+    set combined [expr {$slow + $dead + $fast}]
 
     # Fold in the bottom-plate charge, cbot f VOUT, as a shunt of 1/(cbot f)
     set fclk [rout::number fclk $fclk]
     set total [expr {$combined / (1.0 + $combined * $cbot * $fclk)}]
 
-    return [dict create slow $slow fast $fast total $total slow_share [expr {$slow / $combined}]]
+    return [dict create slow $slow dead $dead fast $fast total $total slow_share [expr {$slow / $combined}]]
 }

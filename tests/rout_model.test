@@ -36,12 +36,13 @@ namespace eval routtest {
 
     # Hand point
     #   R_ssl = 1/(4 * 250e3) * (1/10p - 1/20p) = 1e-6 * (1e11 - 5e10) = 50000
+    #   R_dead = 100n * (10p * 100n * 250e3 + 10p) / (10p * 20p) = 100n * 10.25p / 200e-24 = 5125
     #   D = 0.5 - 250e3 * 100n = 0.5 - 0.025 = 0.475
     #   R_fsl = (7k + 1k + 1k + 1k) / (4 * 0.475) = 10000 / 1.9 = 5263.15789
-    #   R = 50000 + 5263.15789 = 55263.1579
-    #   slow_share = 50000 / 55263.1579 = 0.904761905
-    #   R cbot f = 55263.1579 * 150f * 250e3 = 2.07236842e-3
-    #   R_total = 55263.1579 / 1.00207236842 = 55148.8691
+    #   R = 50000 + 5125 + 5263.15789 = 60388.1579
+    #   slow_share = 50000 / 60388.1579 = 0.827976904
+    #   R cbot f = 60388.1579 * 150f * 250e3 = 2.26455592e-3
+    #   R_total = 60388.1579 / 1.00226455592 = 60251.7145
 
     test rout-hand-1 {slow limit at the hand point} -body {
         set slow [rout::slow 10e-12 10e-12 250e3]
@@ -57,20 +58,41 @@ namespace eval routtest {
 
     test rout-hand-3 {combined resistance and slow share at the hand point} -body {
         set result [evaluate]
-        say [format "total %.4f ohm against 55263.1579, slow share %.9f against 0.904761905" \
+        say [format "total %.4f ohm against 60388.1579, slow share %.9f against 0.827976904" \
             [dict get $result total] [dict get $result slow_share]]
         list [agrees [dict get $result slow] 50000 $tolerance] \
+            [agrees [dict get $result dead] 5125 $tolerance] \
             [agrees [dict get $result fast] 5263.15789 $tolerance] \
-            [agrees [dict get $result total] 55263.1579 $tolerance] \
-            [agrees [dict get $result slow_share] 0.904761905 $tolerance]
-    } -result {1 1 1 1}
+            [agrees [dict get $result total] 60388.1579 $tolerance] \
+            [agrees [dict get $result slow_share] 0.827976904 $tolerance]
+    } -result {1 1 1 1 1}
 
     test rout-hand-4 {150 fF of bottom plate at the hand point} -body {
         set result [evaluate cbot 150e-15]
-        say [format "total %.4f ohm against 55148.8691 by hand" [dict get $result total]]
-        list [agrees [dict get $result total] 55148.8691 $tolerance] \
-            [agrees [dict get $result slow_share] 0.904761905 $tolerance]
+        say [format "total %.4f ohm against 60251.7145 by hand" [dict get $result total]]
+        list [agrees [dict get $result total] 60251.7145 $tolerance] \
+            [agrees [dict get $result slow_share] 0.827976904 $tolerance]
     } -result {1 1}
+
+    test rout-hand-5 {dead-time droop at the hand point} -body {
+        set dead [rout::dead 10e-12 10e-12 250e3 100e-9]
+        say [format "dead-time droop %.4f ohm against 5125 by hand" $dead]
+        agrees $dead 5125 $tolerance
+    } -result 1
+
+    # Slow limit and droop against the ideal-switch periodic solution
+    #   studies/rout_periodic.py with CFLY 12.506 pF, COUT 5.736 pF, every switch 0.1 ohm,
+    #   2 MHz and 90.25 ns of dead time gives 10037.44 ohm for a 1 uA to 3 uA step.
+
+    test rout-exact-1 {slow limit plus droop match the periodic solution with near-ideal switches} -body {
+        set sum [expr {[rout::slow 12.506e-12 5.736e-12 2e6] + [rout::dead 12.506e-12 5.736e-12 2e6 90.25e-9]}]
+        say [format "slow limit plus droop %.2f ohm against 10037.44 from the periodic solution" $sum]
+        agrees $sum 10037.44 1e-3
+    } -result 1
+
+    test rout-exact-2 {no dead time leaves no droop} -body {
+        rout::dead 12.506e-12 5.736e-12 2e6 0
+    } -result 0.0
 
     # Ideal limits
 
@@ -88,7 +110,7 @@ namespace eval routtest {
 
     test rout-limit-3 {no bottom plate leaves the combined resistance as it is} -body {
         set result [evaluate cbot 0]
-        set combined [expr {[dict get $result slow] + [dict get $result fast]}]
+        set combined [expr {[dict get $result slow] + [dict get $result dead] + [dict get $result fast]}]
         say [format "total %.4f ohm against %.4f combined" [dict get $result total] $combined]
         expr {[dict get $result total] == $combined}
     } -result 1
@@ -105,7 +127,7 @@ namespace eval routtest {
 
     # Slow share
 
-    test rout-share-1 {slow share is slow over the combined limits and lies between 0 and 1} -body {
+    test rout-share-1 {slow share is slow over the sum of both limits and the droop, and lies between 0 and 1} -body {
         set values {}
         foreach changes {
             {}
@@ -115,9 +137,10 @@ namespace eval routtest {
             set result [evaluate {*}$changes]
             set slow [dict get $result slow]
             set fast [dict get $result fast]
+            set dead [dict get $result dead]
             set share [dict get $result slow_share]
-            say [format "slow %.6g ohm, fast %.6g ohm, slow share %.6f" $slow $fast $share]
-            lappend values [expr {[agrees $share [expr {$slow / ($slow + $fast)}] 1e-12]
+            say [format "slow %.6g ohm, droop %.6g ohm, fast %.6g ohm, slow share %.6f" $slow $dead $fast $share]
+            lappend values [expr {[agrees $share [expr {$slow / ($slow + $dead + $fast)}] 1e-12]
                 && $share > 0 && $share < 1}]
         }
         set values
@@ -182,7 +205,7 @@ namespace eval routtest {
     } -result 1
 
     test rout-inside-2 {cbot of zero is accepted} -body {
-        agrees [dict get [evaluate cbot 0] total] 55263.1579 $tolerance
+        agrees [dict get [evaluate cbot 0] total] 60388.1579 $tolerance
     } -result 1
 
     test rout-inside-3 {a leading zero reads as decimal} -body {
