@@ -1,0 +1,89 @@
+* 2:1 converter with its clock stopped high, then low
+xdut vbb 0 clk vout converter_2to1
+
+.param fclk=100k
+.param period={1/fclk}
+.param hold={nint(1m*fclk)*period}
+
+* Stop high at the rising edge after forty periods, and low twenty periods after the restart
+.param stop_high={2u+40*period}
+.param restart_high={stop_high+period/2+hold}
+.param stop_low={restart_high+20*period}
+.param restart_low={stop_low+period/2+hold}
+.param finish={restart_low+20*period}
+
+* Start cold: ramp VBB over 2 us, then start the clock
+vbb vbb 0 pwl(0 0 2u {vdd})
+vfree free 0 pulse(0 {vdd} 2u 2n 2n {period/2-2n} {period})
+
+* Hold CLK with gates that switch a quarter period into a phase of the same level.
+* The free clock keeps running underneath, so each restart edge falls on its own phase.
+vhigh high 0 pwl(0 0 {stop_high+period/4} 0 {stop_high+period/4+2n} 1 {restart_high-period/4} 1 {restart_high-period/4+2n} 0)
+vlow low 0 pwl(0 0 {stop_low+period/4} 0 {stop_low+period/4+2n} 1 {restart_low-period/4} 1 {restart_low-period/4+2n} 0)
+bclk clk 0 v=max(v(free), {vdd}*v(high))*(1-v(low))
+
+.csparam period={period}
+.csparam hold={hold}
+.csparam stop_high={stop_high}
+.csparam restart_high={restart_high}
+.csparam stop_low={stop_low}
+.csparam restart_low={restart_low}
+.csparam finish={finish}
+
+.control
+set num_threads=1
+
+* Keep the step small enough for the clocked parts, which costs each stop 4000 points
+let step = period/40
+tran $&step $&finish 0 $&step uic
+
+* Average VOUT over the last five periods before the first stop
+let t0 = stop_high - 5*period
+meas tran vout_before avg v(vout) from=$&t0 to=$&stop_high
+
+* Find the highest VOUT in each stop, from its first missed edge to its restart.
+* The half period after the last edge is ordinary operation, so its ripple peak is left out.
+let t0 = stop_high + period/2
+meas tran vout_high_max max v(vout) from=$&t0 to=$&restart_high
+let t0 = stop_low + period/2
+meas tran vout_low_max max v(vout) from=$&t0 to=$&restart_low
+
+* Average the VBB current over the second half of each stop, once the last edge has settled
+let t0 = restart_high - hold/2
+meas tran ivbb_high avg i(vbb) from=$&t0 to=$&restart_high
+let t0 = restart_low - hold/2
+meas tran ivbb_low avg i(vbb) from=$&t0 to=$&restart_low
+
+* Find the highest VBOOST over twenty periods after each restart
+let t1 = restart_high + 20*period
+meas tran vboost_high_max max v(xdut.vboost) from=$&restart_high to=$&t1
+let t1 = restart_low + 20*period
+meas tran vboost_low_max max v(xdut.vboost) from=$&restart_low to=$&t1
+
+* Take the worse stop for each figure, and report currents as positive nA
+let vbb_final = v(vbb)[length(v(vbb))-1]
+let vout_stop_max_v = vout_high_max
+if vout_low_max > vout_high_max
+  let vout_stop_max_v = vout_low_max
+end
+let vout_stop_ratio = vout_stop_max_v/(vbb_final/2)
+let iin_stop_high_na = -ivbb_high/1n
+let iin_stop_low_na = -ivbb_low/1n
+let iin_stop_na = iin_stop_high_na
+if iin_stop_low_na > iin_stop_high_na
+  let iin_stop_na = iin_stop_low_na
+end
+let vboost_restart_max_v = vboost_high_max
+if vboost_low_max > vboost_high_max
+  let vboost_restart_max_v = vboost_low_max
+end
+let vout_before_v = vout_before
+echo "vout_before_v = $&vout_before_v"
+echo "vout_stop_max_v = $&vout_stop_max_v"
+echo "vout_stop_ratio = $&vout_stop_ratio"
+echo "iin_stop_high_na = $&iin_stop_high_na"
+echo "iin_stop_low_na = $&iin_stop_low_na"
+echo "iin_stop_na = $&iin_stop_na"
+echo "vboost_restart_max_v = $&vboost_restart_max_v"
+.endc
+.end
