@@ -6,11 +6,11 @@ deck=$1 corner=$2 temp=$3
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-# Write the corner's models beside a copy of the deck and the leaf schematics
+# Write the corner's models beside a copy of the deck and the leaf and block schematics
 printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s\n.temp %s\n' "$PDK_ROOT" "$corner" "$temp" > "$work/models.inc"
 mkdir "$work/studies"
 cp "$(dirname "$0")/$deck" "$work/studies/"
-cp -r "$(dirname "$0")/../leaves" "$work/"
+cp -r "$(dirname "$0")/../leaves" "$(dirname "$0")/../blocks" "$work/"
 
 # Print the figure lines and any error, and keep ngspice's status
 cd "$work/studies"
