@@ -33,8 +33,9 @@ bclk clk 0 v=max(v(free), {vdd}*v(high))*(1-v(low))
 .control
 set num_threads=1
 
-* Keep the step small enough for the clocked parts, which costs each stop 4000 points
-let step = period/40
+* Keep the step at an eightieth of a period, which costs each stop 8000 points.
+* At a fortieth, ngspice steps over the end of some CLK edges and VBOOST rings by up to 45 mV.
+let step = period/80
 tran $&step $&finish 0 $&step uic
 
 * Average VOUT over the last five periods before the first stop
