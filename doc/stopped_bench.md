@@ -1,0 +1,115 @@
+# Stopped-clock testbench
+
+When CLK stops, the converter must keep VOUT at or below VBB/2 in either clock level, and VBOOST must stay at or below 1.8 V when CLK restarts. The stopped-clock sink on VOUT (two switch_p fingers held off) holds VOUT down against the leakage of S1. benches/converter_stopped.sp checks both rows of signoff/converter_2to1.toml, stopped_output and stopped_restart, at fs_hot and ff_hot with VBB at 1.1 V and 8 mismatch samples.
+
+## Sequence
+
+The bench starts the unloaded converter cold with `uic`, runs it at `fclk` (100 kHz, a single parameter at the top of the deck) and then stops CLK twice. Note that the other converter benches still run at 250 kHz.
+
+| Step | CLK | Time at 100 kHz |
+|---|---|---|
+| VBB ramps from 0 to 1.1 V | low | 0 to 2 us |
+| Start-up, 40 periods | running | 2 us to 402 us |
+| First stop | held high | 402 us to 1407 us |
+| Run, 20 periods | running | 1407 us to 1607 us |
+| Second stop | held low | 1607 us to 2612 us |
+| Run, 20 periods | running | 2612 us to 2812 us |
+
+Each stop holds CLK for 1 ms beyond the half period that follows its last edge, so 200 edges are missed. CLK is a behavioural source that takes a free-running pulse source and overrides it with two gate sources. Each gate switches a quarter period into a phase of the same level, so CLK has no glitch, and each restart edge falls where the free clock would have put it.
+
+## Figures
+
+| Figure | Unit | Measured as |
+|---|---|---|
+| vout_before_v | V | mean VOUT over the last 5 periods before the first stop |
+| vout_stop_max_v | V | highest VOUT in either stop, from the first missed edge to the restart edge |
+| vout_stop_ratio | | vout_stop_max_v over VBB/2 |
+| iin_stop_high_na, iin_stop_low_na | nA | mean VBB current over the second half of each stop, positive into the block |
+| iin_stop_na | nA | the larger of the two stop currents |
+| vboost_restart_max_v | V | highest VBOOST over 20 periods after either restart |
+
+The half period after the last edge is ordinary operation, and the bench leaves it out of the stop window. Measured from the last edge, the figure would pick up that edge's ripple peak (0.5494 V, a ratio of 0.9988, at fs_hot and 0.5499 V, a ratio of 0.9999, at ff_hot on the schematic). The current is averaged over the second half of each stop, after the last edge's charge has settled.
+
+## Running it
+
+You run the bench from the project root after `make`:
+
+    signoff sim signoff/converter_2to1.toml stopped --corner fs_hot,ff_hot --samples 0 --at vdd=1.1 --schematic
+    signoff sim signoff/converter_2to1.toml stopped --corner fs_hot,ff_hot --samples 0 --at vdd=1.1
+    signoff sim signoff/converter_2to1.toml stopped --corner fs_hot,ff_hot --samples 8 --at vdd=1.1
+
+The transient uses a step and maximum step of an eightieth of a period (125 ns), which costs 8000 points in each stop. At a fortieth of a period, ngspice stepped over the end of the ramp at 7 of the 41 rising CLK edges before the first stop at fs_hot on the schematic, and VBOOST rang up to 1.68 V after them. At an eightieth, every edge in all four samples-0 runs has points inside its ramp. The figures moved by less than 0.1 % between the two steps, except VBOOST at ff_hot on the schematic, which fell from 1.631 V to 1.629 V. One run takes 33 s on the schematic at fs_hot and 36 s on the extracted block at ff_hot on one core (ngspice on the generated run.sp under `taskset -c 0`), and 37 s to 43 s through `signoff sim` while other runs share the machine. With `-j 2`, the 8-sample runs take 4.3 min on the schematic and 5.4 min after extraction.
+
+## Results
+
+Samples 0, without mismatch:
+
+| Corner | Netlist | vout_before_v | vout_stop_max_v | vout_stop_ratio | iin_stop_high_na | iin_stop_low_na | vboost_restart_max_v |
+|---|---|---|---|---|---|---|---|
+| fs_hot | schematic | 0.5457 | 0.5455 | 0.9919 | 1.458 | 20.06 | 1.636 |
+| ff_hot | schematic | 0.5482 | 0.5486 | 0.9974 | 4.311 | 5.878 | 1.629 |
+| fs_hot | extracted | 0.5456 | 0.5470 | 0.9946 | 1.498 | 19.97 | 1.587 |
+| ff_hot | extracted | 0.5476 | 0.5498 | 0.9996 | 4.386 | 5.853 | 1.583 |
+
+The 8 mismatch samples at each corner:
+
+| Corner | Netlist | vout_stop_ratio | iin_stop_high_na | iin_stop_low_na | vboost_restart_max_v |
+|---|---|---|---|---|---|
+| fs_hot | schematic | 0.9913 to 0.9924 | 1.455 to 1.669 | 17.46 to 22.30 | 1.632 to 1.646 |
+| ff_hot | schematic | 0.9968 to 0.9977 | 4.168 to 4.486 | 5.166 to 6.680 | 1.628 to 1.631 |
+| fs_hot | extracted | 0.9940 to 0.9967 | 1.375 to 2.124 | 17.29 to 22.97 | 1.584 to 1.588 |
+| ff_hot | extracted | 0.9994 to 1.0004 | 3.953 to 4.497 | 5.076 to 6.892 | 1.581 to 1.583 |
+
+stopped_restart is met everywhere. VBOOST sags to about 1.28 V at fs_hot during a stop, dips to 0.87 V at the restart edge and is back at its running peak within four periods, without overshoot. The highest VBOOST after a restart is therefore its running ripple peak.
+
+stopped_output is met on the schematic, but after extraction it misses at ff_hot in 2 of the 8 samples. Sample 2 reaches 1.00018 (VOUT 0.5501 V) and sample 3 reaches 1.00042 (VOUT 0.5502 V). In every run VOUT falls through both stops, because the sink draws more than S1 leaks. The highest VOUT is therefore at the first missed edge of a stop, which for both failing samples is that of the low stop (1612 us). The miss is the running output of the unloaded converter at VBB 1.1 V half a period after a falling edge, which sits just above VBB/2 at ff_hot after extraction. It is not caused by leakage during the stop. The design and the limits were left as they are, and the row stays in signoff/pending with these figures.
+
+## Checks
+
+### VOUT during a stop
+
+The waveform of each samples-0 schematic run was written out once with `wrdata` from its generated run.sp and read by hand:
+
+| Point | fs_hot VOUT (V) | ff_hot VOUT (V) |
+|---|---|---|
+| running, 400 us | 0.5471 | 0.5491 |
+| first missed edge of the high stop, 407 us | 0.5404 | 0.5460 |
+| end of the high stop | 0.0002 | 0.0736 |
+| first missed edge of the low stop, 1612 us | 0.5455 | 0.5486 |
+| end of the low stop | 0.0921 | 0.3159 |
+
+VOUT falls from the start of each stop to its end. The highest value in either stop is 0.5455 V at fs_hot and 0.5486 V at ff_hot, which over 0.55 V gives the ratios of 0.9919 and 0.9974 that the bench prints.
+
+### VBB current during a stop
+
+studies/stopped_op.sp holds CLK, VOUT and VBOOST on the converter schematic and takes the operating point. VBOOST must be held because it falls to ground at DC once the booster stops. VOUT must be held because the held VBOOST would otherwise feed it through the booster pair. You run it with `studies/run.sh stopped_op.sp fs 85` and `studies/run.sh stopped_op.sp ff 85`. ngspice reports that dynamic gmin stepping failed, and each operating point then converges by its next method.
+
+| CLK | VOUT (V) | fs, 85 C (nA) | ff, 85 C (nA) |
+|---|---|---|---|
+| high | 0 | 0.988 | 0.536 |
+| high | 0.1 | 0.976 | 0.353 |
+| high | 0.275 | 0.975 | 0.344 |
+| high | 0.55 | 0.975 | 0.344 |
+| low | 0 | 20.65 | 6.406 |
+| low | 0.1 | 19.99 | 6.194 |
+| low | 0.275 | 18.84 | 5.823 |
+| low | 0.55 | 17.00 | 5.254 |
+
+With CLK low the current is almost all S1's leakage. One pfet_01v8_lvt finger of 4.2 um by 1 um, off with 1.1 V across it, leaks 20.0 nA at fs 85 C and 6.2 nA at ff 85 C in a single operating point (that deck was not kept). VBOOST at 1.5 V in place of 1.3 V moves the ff figures by less than 0.5 %.
+
+The bench's current also carries two displacement currents, which the waveform gives. In the high stop S1 holds TOP at VBB while the sink pulls VOUT and BOT down through S2, so VBB supplies the flying capacitor's charge (48 MIM units, 206 fF each at nominal capacitance and 180 fF at ff_hot's low capacitance). In both stops one booster plate driver holds its plate at VBB while VBOOST sags, which draws charge through 6 MIM units. Each term is the capacitance times the fall of BOT or VBOOST over the 500 us window. The DC column is the study's current, interpolated in VOUT and averaged along the bench's VOUT over the same window.
+
+| Stop | Bench (nA) | DC study over the window's VOUT (nA) | Flying capacitor (nA) | Booster capacitor (nA) | Sum (nA) |
+|---|---|---|---|---|---|
+| fs_hot, high | 1.458 | 0.988 | 0.060 | 0.409 | 1.457 |
+| fs_hot, low | 20.06 | 19.64 | 0 | 0.407 | 20.04 |
+| ff_hot, high | 4.311 | 0.353 | 3.711 | 0.206 | 4.270 |
+| ff_hot, low | 5.878 | 5.633 | 0 | 0.200 | 5.833 |
+
+The sums agree with the bench within 1 %. No stop draws more than a few tens of nA, so there is no shoot-through with CLK held in either level.
+
+## Sign-off
+
+`signoff run signoff/converter_2to1.toml --only spec` ends with spec open. stopped_restart passes, so its row was removed from signoff/pending, and stopped_output fails only where its pending row says. The other checks of a full `signoff run` (drc, lvs, pex and the planted faults) were not run with this bench.
+
+The stopped bench was run only at fs_hot and ff_hot and only at VBB 1.1 V, which are the rows' corners. The DC study and the waveform reading were done on the schematic at samples 0, not on the extracted block or the mismatch samples.
