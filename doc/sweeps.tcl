@@ -480,12 +480,12 @@ proc sweeps::load_tables {logs commit} {
             continue
         }
         sweeps::say [format "VOUT reaches %.2f V at %.4f uA at %g kHz" $limit [expr {$load / 1e-6}] [expr {$fclk / 1e3}]]
-        lappend limits [list $fclk [expr {$load / 1e-6}]]
+        lappend limits [list [expr {$fclk / 1e3}] [expr {$load / 1e-6}]]
     }
     if {[llength $failures] > 0} {
         error [join $failures \n]
     }
-    sweeps::write_csv [file join $root $data load_limit.csv] $commit {fclk_hz iload_ua} $limits
+    sweeps::write_csv [file join $root $data load_limit.csv] $commit {fclk_khz iload_ua} $limits
     sweeps::say "wrote $data/load_limit.csv"
 }
 
