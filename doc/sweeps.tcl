@@ -19,7 +19,7 @@ namespace eval sweeps {
 
     # Loads in amperes at each clock
     variable loads {
-        100e3 {0 100e-9 200e-9 300e-9 400e-9 500e-9 600e-9 800e-9 1e-6}
+        100e3 {0 100e-9 200e-9 300e-9 400e-9 500e-9 600e-9 700e-9 800e-9 1e-6}
         1e6 {0 100e-9 200e-9 500e-9 1e-6 2e-6 3e-6 4e-6 5e-6}
     }
     variable clocks {25e3 50e3 100e3 200e3 400e3 700e3 1e6 2e6}
@@ -114,28 +114,32 @@ proc sweeps::waveform {text names} {
 }
 
 # Sample the rows at the given times by linear interpolation
+# A time within a billionth of the span past either end is taken at that end, because
+# the run's stop time is rounded when it is written into the deck.
 proc sweeps::resample {rows times} {
     set first [lindex $rows 0 0]
     set last [lindex $rows end 0]
+    set slack [expr {1e-9 * ($last - $first)}]
     set index 0
     set count [llength $rows]
     set samples {}
     set previous -Inf
     foreach time $times {
-        if {$time < $first || $time > $last} {
+        if {$time < $first - $slack || $time > $last + $slack} {
             error [format "sweeps: time %g s lies outside the waveform (%g to %g s)" $time $first $last]
         }
         if {$time < $previous} {
             error [format "sweeps: sample times must rise, and %g s follows %g s" $time $previous]
         }
         set previous $time
-        while {$index < $count - 2 && [lindex $rows $index+1 0] < $time} {
+        set at [expr {min(max($time, $first), $last)}]
+        while {$index < $count - 2 && [lindex $rows $index+1 0] < $at} {
             incr index
         }
         set left [lindex $rows $index]
         set right [lindex $rows $index+1]
         set span [expr {[lindex $right 0] - [lindex $left 0]}]
-        set share [expr {$span > 0 ? ($time - [lindex $left 0]) / $span : 0.0}]
+        set share [expr {$span > 0 ? ($at - [lindex $left 0]) / $span : 0.0}]
         set sample [list $time]
         foreach a [lrange $left 1 end] b [lrange $right 1 end] {
             lappend sample [expr {$a + $share * ($b - $a)}]

@@ -208,6 +208,13 @@ namespace eval sweepstest {
         sweeps::resample [sweeps::waveform [fixture wave.txt] {v(vout) v(xdut.vboost)}] {1e-6 8e-6}
     } -returnCodes error -result {sweeps: time 8e-06 s lies outside the waveform (0 to 7e-06 s)}
 
+    test sweeps-wave-9 {a time a hair past the end is taken at the end} -body {
+        set rows [sweeps::waveform [fixture wave.txt] {v(vout) v(xdut.vboost)}]
+        set samples [sweeps::resample $rows [list 0 [expr {7e-6 * (1 + 1e-12)}]]]
+        say "last sample [lindex $samples end]"
+        lmap value [lindex $samples end] {format %.6g $value}
+    } -result {7e-06 0.51 1.31}
+
     test sweeps-wave-3 {sample times that fall fail} -body {
         sweeps::resample [sweeps::waveform [fixture wave.txt] {v(vout) v(xdut.vboost)}] {2e-6 1e-6}
     } -returnCodes error -result {sweeps: sample times must rise, and 1e-06 s follows 2e-06 s}
