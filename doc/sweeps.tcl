@@ -149,6 +149,28 @@ proc sweeps::resample {rows times} {
     return $samples
 }
 
+# Give the lowest and highest value of one column, with the first time at which each occurs
+proc sweeps::extremes {rows column} {
+    if {[llength $rows] == 0} {
+        error "sweeps: no rows to search"
+    }
+    lassign [list [lindex $rows 0 $column] [lindex $rows 0 0]] low low_time
+    lassign [list $low $low_time] high high_time
+    foreach row $rows {
+        set value [lindex $row $column]
+        if {$value eq ""} {
+            error "sweeps: a row has no column $column"
+        }
+        if {$value < $low} {
+            lassign [list $value [lindex $row 0]] low low_time
+        }
+        if {$value > $high} {
+            lassign [list $value [lindex $row 0]] high high_time
+        }
+    }
+    return [dict create min $low min_time $low_time max $high max_time $high_time]
+}
+
 # Find the load at which VOUT first falls to the limit, interpolating between the points either side
 # Points are {load vout} pairs in any order. A sweep that never reaches the limit has no such load.
 proc sweeps::crossing {points limit} {
@@ -213,7 +235,18 @@ proc sweeps::write_csv {path commit columns rows} {
             close $channel
             error "sweeps: a row of $path has [llength $row] values, not [llength $columns]"
         }
-        puts $channel [join [lmap value $row {format %.6g $value}] ,]
+        set cells {}
+        foreach value $row {
+            if {[string is double -strict $value]} {
+                lappend cells [format %.6g $value]
+            } elseif {[regexp {^[A-Za-z][\w.]*$} $value]} {
+                lappend cells $value
+            } else {
+                close $channel
+                error "sweeps: '$value' in a row of $path is neither a number nor a plain name"
+            }
+        }
+        puts $channel [join $cells ,]
     }
     close $channel
 }
@@ -504,18 +537,20 @@ proc sweeps::frequency_table {logs commit} {
     set rows {}
     foreach fclk $clocks {
         set loaded [sweeps::point $logs $fclk $clock_load]
-        set vout_noload [dict get [sweeps::point $logs $fclk 0] vout_v]
+        set noload [sweeps::point $logs $fclk 0]
+        set vout_noload [dict get $noload vout_v]
         set vout [dict get $loaded vout_v]
         set half [sweeps::resistance [expr {$vbb / 2}] $vout $clock_load]
         set step [sweeps::resistance $vout_noload $vout $clock_load]
         set model [rout::model [dict merge $model_inputs [dict create fclk $fclk]]]
-        lappend rows [list [expr {$fclk / 1e3}] $vout [dict get $loaded efficiency_pct] $vout_noload \
+        lappend rows [list [expr {$fclk / 1e3}] $vout [dict get $loaded efficiency_pct] [dict get $loaded vboost_v] \
+            $vout_noload [expr {[dict get $noload pvbb_w] / $vbb / 1e-9}] \
             [expr {$half / 1e3}] [expr {$step / 1e3}] [expr {[dict get $model total] / 1e3}] [dict get $model slow_share]]
         sweeps::say [format "%7g kHz: VOUT %.4f V, efficiency %5.1f %%, R %.2f kohm from VBB/2, %.2f kohm from no load, model %.2f kohm" \
             [expr {$fclk / 1e3}] $vout [dict get $loaded efficiency_pct] [expr {$half / 1e3}] [expr {$step / 1e3}] [expr {[dict get $model total] / 1e3}]]
     }
     sweeps::write_csv [file join $root $data frequency.csv] $commit \
-        {fclk_khz vout_v efficiency_pct vout_noload_v rout_half_kohm rout_noload_kohm model_kohm model_slow_share} $rows
+        {fclk_khz vout_v efficiency_pct vboost_v vout_noload_v iin_noload_na rout_half_kohm rout_noload_kohm model_kohm model_slow_share} $rows
     sweeps::say "wrote $data/frequency.csv"
 }
 
@@ -534,9 +569,10 @@ proc sweeps::startup_tables {logs commit} {
     for {set index 0} {$index <= $startup_periods * $startup_points} {incr index} {
         lappend times [expr {2e-6 + $index * $period / $startup_points}]
     }
+    set summary {}
     foreach corner $startup_corners {
         set name [sweeps::run_name $corner $nominal $startup_load _startup]
-        sweeps::result $logs $name {vout_v}
+        set figures [sweeps::result $logs $name {vout_v pvbb_w pclk_w vboost_v}]
         set path [file join $root $folder $name.wave]
         if {![file isfile $path]} {
             error "sweeps: $name wrote no waveform ($folder/$name.wave)"
@@ -544,11 +580,26 @@ proc sweeps::startup_tables {logs commit} {
         set channel [open $path]
         set text [read $channel]
         close $channel
-        set rows [sweeps::resample [sweeps::waveform $text {v(vout) v(xdut.vboost)}] $times]
+        set wave [sweeps::waveform $text {v(vout) v(xdut.vboost)}]
+        set rows [sweeps::resample $wave $times]
         set rows [lmap row $rows {lreplace $row 0 0 [expr {[lindex $row 0] / 1e-6}]}]
         sweeps::write_csv [file join $root $data startup_$corner.csv] $commit {time_us vout_v vboost_v} $rows
         sweeps::say "wrote $data/startup_$corner.csv"
+
+        # Take the extremes from every simulated point, which the sampled table can miss
+        set vout [sweeps::extremes $wave 1]
+        set vboost [sweeps::extremes $wave 2]
+        set efficiency [sweeps::efficiency [dict get $figures vout_v] $startup_load [dict get $figures pvbb_w] [dict get $figures pclk_w]]
+        lappend summary [list $corner [dict get $vout min] [expr {[dict get $vout min_time] / 1e-6}] \
+            [dict get $vout max] [expr {[dict get $vout max_time] / 1e-6}] \
+            [dict get $vboost max] [expr {[dict get $vboost max_time] / 1e-6}] \
+            [dict get $figures vout_v] [dict get $figures vboost_v] $efficiency]
+        sweeps::say [format "%s: VOUT from %.4f V at %.2f us to %.4f V at %.2f us, VBOOST up to %.4f V at %.2f us, mean VOUT %.4f V" \
+            {*}[lrange [lindex $summary end] 0 7]]
     }
+    sweeps::write_csv [file join $root $data startup_summary.csv] $commit \
+        {corner vout_min_v vout_min_us vout_max_v vout_max_us vboost_max_v vboost_max_us vout_v vboost_v efficiency_pct} $summary
+    sweeps::say "wrote $data/startup_summary.csv"
 }
 
 proc sweeps::main {which} {
