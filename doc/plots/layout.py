@@ -20,18 +20,18 @@ def fail(message):
     sys.exit(1)
 
 
+# Name the commit, marking a work tree whose sources differ from it
 def commit():
-    """Name the commit, marking a work tree whose sources differ from it."""
     def git(*args):
         return subprocess.run(["git", "-C", ROOT, *args], check=True, capture_output=True, text=True).stdout.strip()
-    hash = git("rev-parse", "--short=12", "HEAD")
+    name = git("rev-parse", "--short=12", "HEAD")
     if git("status", "--porcelain", "--", ".", ":!doc/plots/*.svg", ":!doc/plots/*.png"):
-        hash += "-dirty"
-    return hash
+        name += "-dirty"
+    return name
 
 
+# Put a tEXt chunk in front of the PNG's IEND chunk
 def add_text(path, key, text):
-    """Put a tEXt chunk in front of the PNG's IEND chunk."""
     with open(path, "rb") as handle:
         data = handle.read()
     end = data.rfind(b"IEND") - 4

@@ -31,7 +31,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 | signoff/ | Sign-off configurations, the locked limits files and the list of open items |
 | tests/ | tcltest files; tests/cases/ holds inputs the project writes, tests/faults/ deliberate test bugs |
 | studies/ | ngspice sweeps behind design choices, run with `studies/run.sh DECK CORNER TEMP` |
-| doc/ | The leaf datasheet (doc/leaves.rst) and the converter datasheet (doc/converter_2to1.rst), whose figure tables doc/spec_table.tcl generates from signoff's values tables, the crossing runs and the design review |
+| doc/ | The leaf datasheet (doc/leaves.rst) and the converter datasheet (doc/converter_2to1.rst), whose figure tables doc/spec_table.tcl generates from signoff's values tables, the converter's sweeps and plots (doc/sweeps.rst, made by doc/sweeps.tcl and doc/plots/), the crossing runs and the design review |
 
 ## Leaves
 
