@@ -1,9 +1,9 @@
 Design review
 =============
 
-This is the project's copy of the design review of the 2:1 converter plan. Each row gives the failing case that the review found, its severity, the fix in the plan, and the test or run that covers it here. Rows 8, 10 and 11 are covered by the leaf library, and the leaf part of rows 3, 7 and 9 by the clock-path leaves. The converter's schematic covers its part of rows 2, 3, 4, 6, 7, 9 and 11, and the tiled block rows 1, 8 and 10. Rows 2, 7 and 11 are still open on the extracted block, for the reasons given in them.
+This is the project's copy of the design review of the 2:1 converter plan. Each row gives the failing case that the review found, its severity, the fix in the plan, and the test or run that covers it here. Rows 8, 10 and 11 are covered by the leaf library, and the leaf part of rows 3, 7 and 9 by the clock-path leaves. The tiled and extracted converter covers rows 1 to 4, 6, 8, 9 and 10. Rows 7 and 11 stay open on their margins, VBOOST at tt and the efficiency margin at tt, and row 5 is the ripple stretch row, which is missed.
 
-The leaf figures quoted below come from ``signoff run signoff/leaves.toml`` on the leaf library as committed with this table. The converter's schematic figures come from ``signoff run signoff/converter_2to1.toml`` at commit a847269, which judged every row on the schematic, and its extracted figures from the same command at commit 1999bfd (doc/converter_2to1.rst), unless a row names another run.
+The leaf figures quoted below come from ``signoff run signoff/leaves.toml`` on the leaf library as committed with this table. The converter's figures come from ``taskset -c 0,1 signoff run signoff/converter_2to1.toml`` at commit f764438 on the extracted block (doc/converter_2to1.rst), unless a row names another run.
 
 Findings
 --------
@@ -21,37 +21,37 @@ Findings
      - A dummy ring of whole MIM units around each array separately needs about 27,400 um\ :sup:`2` of bounding box.
      - high, area row fails
      - One array with one dummy ring, which may be an edge strip.
-     - mim_dummy is an edge strip of 5.42 um by 2.48 um, and ``tiler::mim_array`` closes one ring of it around an array. The converter's one array of 108 units with one ring of strips is 81.3 um by 216.3 um, and the whole block 22,984 um\ :sup:`2`, which meets ``spec:area`` (25,000 um\ :sup:`2`). Magic's full DRC is clean where the active units meet the ring.
+     - mim_dummy is an edge strip of 5.42 um by 2.48 um, and ``tiler::mim_array`` closes one ring of it around an array. The converter's one array of 108 units with one ring of strips is 81.3 um by 216.3 um, and the whole block 23,235 um\ :sup:`2`, which meets ``spec:area`` (25,000 um\ :sup:`2`) and misses the 22,000 um\ :sup:`2` budget by 6 %. Magic's full DRC is clean where the active units meet the ring, and the block's drc passes.
    * - 2
      - A switch cut to a tenth of its width has no model bin, or moves no row.
      - high, a required fault fails
      - Ten fingers of 0.42 um or more per switch, and a locked ``vout_heavy`` row that the fault moves.
-     - switch_n_finger is one 0.42 um finger, so that the n switches can be cut to a tenth of their fingers. switch_p_finger is one finger of 4.2 um (see the leaf changes below), so S1 cannot be cut to a tenth of its fingers, so the fault cuts it to one finger of 0.42 um, as the plan's fault table allows. tests/faults/switch_width_tenth.patch does this on the converter's schematic, and the [[fault]] entry ``switch_width_tenth`` passes: the heavy bench gives 0.339 V to 0.404 V at tt, ff_hot, sf_hot and fs_hot with the cut switches, and the block never starts at ss_cold, against 0.468 V to 0.481 V with the full switches. On the tiled block the patch also cuts the floorplan's finger count and draws switch_p_finger 0.42 um wide, and the cut block builds and matches its cut schematic. The fault cannot be judged there yet, because ``vout_heavy`` fails on the clean extracted block at ss_cold, so ``converter_2to1:faults:switch_width_tenth`` stands in signoff/pending.
+     - switch_n_finger is one 0.42 um finger, so that the n switches can be cut to a tenth of their fingers. switch_p_finger is one finger of 4.2 um (see the leaf changes below), and S1 is two of them, so the fault draws switch_p_finger 0.42 um wide, which cuts S1 to a tenth of its width. tests/faults/switch_width_tenth.patch does this in the floorplan and the schematic alike, and the [[fault]] entry ``switch_width_tenth`` passes on the extracted block in the run named above: the cut block fails spec:vout_heavy, which the full block meets at every corner (0.4643 V at worst, ss_cold).
    * - 3
      - Leakage was budgeted at ff 85 C, while fs 85 C is worse for pfet_01v8_lvt.
      - high where L stays short
      - Every pfet_01v8_lvt that can be off with voltage across it is 1 um long or more, and budgets are given at fs 85 C.
-     - switch_p is 1 um long. ``spec:switch_p_off_leakage`` gives 16.0 nA at fs_hot against 25 nA, and the stretch row ``switch_p_off_leakage_1v0`` 19.4 nA with 1.0 V across. The n switch leaks at most 0.28 nA with 1.0 V across, at sf_hot. The logic leaves use pfet_01v8 at L 0.25 um, and the level shifter draws at most 166 pA from VBOOST in either static state, at fs_hot. Every leakage figure is printed at every corner in doc/leaves.rst. On the converter's schematic at fs_hot the no-load current is 54.9 nA against 150 nA and the efficiency 62.80 % against 45 %, with the two replica fingers on VOUT. The rows on the extracted block complete the row.
+     - switch_p is 1 um long. ``spec:switch_p_off_leakage`` gives 16.0 nA at fs_hot against 25 nA, and the stretch row ``switch_p_off_leakage_1v0`` 19.4 nA with 1.0 V across. The n switch leaks at most 0.28 nA with 1.0 V across, at sf_hot. The logic leaves use pfet_01v8 at L 0.25 um, and the level shifter draws at most 166 pA from VBOOST in either static state, at fs_hot. Every leakage figure is printed at every corner in doc/leaves.rst. On the extracted converter at fs_hot the no-load current is 101.7 nA against 150 nA and the efficiency 47.87 % against 45 %, with four sink fingers on VOUT for the two fingers of S1.
    * - 4
      - CI time with extracted parasitics exceeds the plan.
      - medium
      - Each bench run at most 60 s on one core, and a timed run on two cores is recorded.
-     - Each converter bench takes 9.2 s to 13.4 s on one core at any corner on the schematic, and the rout command bench 25.5 s to 37.4 s (doc/converter_2to1.rst, at commit a6581d3). The whole converter run takes 100 s on six cores. The extracted benches and a timed two-core run wait on the tiled block. The leaf sign-off takes well under a minute.
+     - Each converter bench takes 14 s to 52 s on one core at any corner on the extracted block, extraction included (doc/converter_2to1.rst, at commit f764438). ``taskset -c 0,1 signoff run signoff/converter_2to1.toml`` at that commit takes 13 min 45 s. The leaf sign-off takes well under a minute.
    * - 5
      - The ripple formula reads low against the deck.
      - low, stretch row
      - State the measured values, and meet ripple by a higher fclk or list it.
-     - The converter's ``spec:ripple`` stretch row.
+     - The converter's ``spec:ripple`` stretch row, missed at every corner after extraction with 62.7 mV to 77.9 mV against 20 mV at 100 kHz. A clock four times higher would meet it at an efficiency under 30 %, so it is left as a measured miss (doc/converter_2to1.rst).
    * - 6
      - The rout bench cannot read the switch resistances from the extracted block.
      - high
      - A command bench that biases each switch leaf's schematic in its on state.
-     - benches/rout.tcl biases the switch leaves' schematics at an operating point with the VOUT and VBOOST of each transient, reads CFLY and COUT from the netlist, and times the dead time on the phase nets. On the schematic ``ssl_ratio`` is 1.046 to 1.061 and ``fsl_ratio`` 0.886 to 1.089 at the five corners, with R1 to R4 printed beside them. The rows on the extracted block complete the row.
+     - benches/rout.tcl biases the switch leaves' schematics at an operating point with the VOUT and VBOOST of each transient, reads CFLY, COUT and the booster's flying capacitors from the netlist, and times the dead time on the phase nets. On the extracted block ``ssl_ratio`` is 1.054 to 1.066 and ``fsl_ratio`` 0.921 to 0.957 at the five corners. The model counts the booster's flying capacitors as part of COUT and the droop of COUT during the dead times, both found on this block (doc/converter_2to1.rst).
    * - 7
      - VBOOST-domain PMOS inside a VBB n-well ring short VBOOST to VBB.
      - high
      - The VBOOST group gets its own n-well and n-tap ring on VBOOST.
-     - The switch test cells already tie each n-tap ring to the driver's own supply pin VDRV, apart from every other net, and their lvs passes. In booster_ring the booster's pfets sit in an n-well of their own whose ring is tied to VBOOST, and the plate drivers' n-tap ring is tied to VBB. In level_shifter_ring the shifter's pull-up half sits in an n-tap ring tied to VBOOST, apart from the pull-down half's p-tap ring on VSS. Both lvs runs pass with VBOOST and VBB as separate nets. In the converter's loaded bench VBOOST is 1.4600 V at tt on the schematic, with six flying units a side. The tiled converter puts the level shifters' pull-up halves, the S2 and S3 drivers' pull-up halves and the booster's pfets in n-tap rings on VBOOST, and its lvs passes with VBOOST and VBB as separate nets. After extraction VBOOST is 1.414 V at tt in the loaded bench, below 1.45 V, so the row stays open until the clock path's wiring is cut.
+     - The switch test cells tie each n-tap ring to the driver's own supply pin VDRV, apart from every other net, and their lvs passes. In booster_ring the booster's pfets sit in an n-well of their own whose ring is tied to VBOOST, and the plate drivers' n-tap ring is tied to VBB. In level_shifter_ring the shifter's pull-up half sits in an n-tap ring tied to VBOOST. The tiled converter puts the level shifters' pull-up halves, the S2 and S3 drivers' pull-up halves and the booster's pfets in n-tap rings on VBOOST, and its lvs passes with VBOOST and VBB as separate nets. After extraction VBOOST in the loaded bench is 1.396 V at tt, below the 1.45 V asked for, so the row stays open on that figure. VOUT meets its rows at every corner with that VBOOST.
    * - 8
      - Transistor leaves without taps fail Magic's full DRC alone, and with taps of their own a removed ring breaks no rule.
      - high
@@ -61,17 +61,17 @@ Findings
      - Logic at L 0.5 um or on high-threshold devices is too slow at ss -40 C.
      - high
      - Logic, drivers, level shifters and booster use nfet_01v8 and pfet_01v8 at L 0.25 um.
-     - The switch drivers, the non-overlap generator, the level shifter and the booster are all nfet_01v8 and pfet_01v8 at L 0.25 um, with no high-threshold device. The dead time at each CLK edge and the delay from CLK to each phase are stretch rows at every corner: the dead time is 10.1 ns at tt, 59.0 ns at ss_cold and 4.8 ns at ff_hot. The crossing runs at ss -40 C with VBB 0.9 V and at fs 85 C with VBB 1.1 V are recorded in doc/crossings.rst. The generator still runs at ss -40 C and 0.9 V, with a dead time of 362 ns. In the converter's loaded bench on the schematic the dead time is 3.3 ns to 4.2 ns at tt and 20.2 ns to 21.1 ns at ss_cold, and every locked row holds at every corner. The extracted figures complete the row.
+     - The switch drivers, the non-overlap generator, the level shifter and the booster are all nfet_01v8 and pfet_01v8 at L 0.25 um, with no high-threshold device. The dead time at each CLK edge and the delay from CLK to each phase are stretch rows at every corner: the dead time is 10.1 ns at tt, 59.0 ns at ss_cold and 4.8 ns at ff_hot in nonoverlap_ring. In the extracted converter's loaded bench the dead time is 11.6 ns to 16.6 ns at tt and 72.5 ns to 117.7 ns at ss_cold, and every locked row holds at every corner. The crossing study (doc/crossings.rst) runs the extracted converter at ss -40 C with VBB 0.9 V and 1.1 V, and every case passes.
    * - 10
      - Half the flying-cap units unwired gives the same layout if the top plates join by abutment.
      - medium
      - Plates join only along a row, rows reach their net through tiler straps, and no active plate abuts a dummy.
-     - mim_unit's plates stop short of the top and bottom of its box. tests/mim.test builds the MIM test array with one row unstrapped through tests/faults/mim_row_unstrapped.patch. There ``signoff extract`` reports a floating top-plate net and a floating bottom-plate net, and Magic's netlist shows the row's three units on that pair and on nothing else. In the converter the fault ``flying_cap_half_unwired`` leaves four of the eight CFLY rows off their straps, and lvs catches it with the units on floating nets.
+     - mim_unit's plates stop short of the top and bottom of its box. tests/mim.test builds the MIM test array with one row unstrapped through tests/faults/mim_row_unstrapped.patch. There ``signoff extract`` reports a floating top-plate net and a floating bottom-plate net, and Magic's netlist shows the row's three units on that pair and on nothing else. In the converter the fault ``flying_cap_half_unwired`` leaves six of the eleven CFLY rows off their straps, and lvs catches it with the units on floating nets.
    * - 11
      - A minimum driver inside every 0.42 um finger doubles the gate-drive energy.
      - high
      - The driver is sized for the whole switch, with an input capacitance of at most a quarter of the switch's gate capacitance.
-     - One minimum inverter drives ten fingers. tests/drive.test checks the sizing at device level at every corner: with source and drain grounded and a 1.8 V swing, the driver's input charge is 0.165 to 0.175 of the fingers' gate charge, against a quarter. The stretch row ``switch_n_drive_ratio`` measures the ratio on the extracted switch_n_ring at the boosted S2 and S3 bias, with the test cell's wiring. It reads 0.27 to 0.28, above a quarter (see below). On the converter's schematic the efficiency at tt is 74.56 %, 19.6 points over the 55 % limit against the 10 points asked for. S1 has one driver pair, whose input charge is 0.06 of its gate charge. After extraction the efficiency at tt is 45.87 %, below the limit itself, because the wiring of the clock path, the booster and the flying nodes adds about 78 nA from VBB at 250 kHz (doc/converter_2to1.rst gives the shares). The row stays open.
+     - One minimum inverter drives ten fingers. tests/drive.test checks the sizing at device level at every corner: with source and drain grounded and a 1.8 V swing, the driver's input charge is 0.165 to 0.175 of the fingers' gate charge, against a quarter. The stretch row ``switch_n_drive_ratio`` measures the ratio on the extracted switch_n_ring at the boosted S2 and S3 bias, with the test cell's wiring. It reads 0.27 to 0.28, above a quarter (see below). S1 has one driver pair for each of its two fingers, whose input charge is 0.06 of that finger's gate charge. After extraction the efficiency at tt is 61.50 %, 6.5 points over the 55 % limit, at the 100 kHz clock, against the 10 points asked for, so the row stays open on its margin. The wiring of the clock path, the booster and the flying nodes is charged once a period, and doc/converter_2to1.rst gives its shares.
 
 Leaf changes
 ------------
@@ -161,4 +161,4 @@ Three figures bear on the converter's budget.
 Cases from the second review
 ----------------------------
 
-**Stopped clock pumps VOUT towards VBB.** With CLK stopped in phase 2, S1 is off with VBB - VOUT across it and S3 ties TOP to VOUT, so S1's leakage charges VOUT and nothing returns it. The case holds. studies/stopped_clock_leak.sp, run on the leaf schematics with ``studies/run.sh stopped_clock_leak.sp fs 85`` at VBB 1.1 V, gives 16.4 nA into VOUT at 0.55 V, and a free VOUT settles at 1.10 V, which is VBB. S2, off from VOUT to BOT, sinks almost nothing. One off replica of S1 on VOUT balances it at 0.55 V, and two replicas pull a free VOUT down to 0.065 V. The replica_ring test cell holds the two replicas. Its bench, with the extracted switch_p_ring held off against it, settles the free output at 0.061 V at fs_hot and 0.065 V at fs_hot with VBB 1.1 V (``signoff sim signoff/leaves.toml replica --corner fs_hot --at vdd=1.1``), and at 0.333 V at ss_cold, where both leak almost nothing. The converter is not built yet. Its stopped-clock rows, VOUT at most VBB/2 during a stop and VBOOST at most 1.8 V after the restart, stand in signoff/pending.
+**Stopped clock pumps VOUT towards VBB.** With CLK stopped in phase 2, S1 is off with VBB - VOUT across it and S3 ties TOP to VOUT, so S1's leakage charges VOUT and nothing returns it. The case holds. studies/stopped_clock_leak.sp, run on the leaf schematics with ``studies/run.sh stopped_clock_leak.sp fs 85`` at VBB 1.1 V, gives 16.4 nA into VOUT at 0.55 V, and a free VOUT settles at 1.10 V, which is VBB. S2, off from VOUT to BOT, sinks almost nothing. One off replica of S1 on VOUT balances it at 0.55 V, and two replicas pull a free VOUT down to 0.065 V. The replica_ring test cell holds the two replicas. Its bench, with the extracted switch_p_ring held off against it, settles the free output at 0.061 V at fs_hot and 0.065 V at fs_hot with VBB 1.1 V (``signoff sim signoff/leaves.toml replica --corner fs_hot --at vdd=1.1``), and at 0.333 V at ss_cold, where both leak almost nothing. The converter holds two replicas for each of its two S1 fingers. In its stopped bench (benches/converter_stopped.sp, doc/stopped_bench.md) VOUT falls through a 1 ms stop in either level at fs_hot and ff_hot with VBB 1.1 V, and VBOOST peaks at 1.561 V after the restart, which meets ``stopped_restart``. ``stopped_output`` misses by up to 0.0058 because the highest VOUT of a stop is its first instant, where VOUT is still at the running output's phase-2 level above VBB/2, and that row stands in signoff/pending.

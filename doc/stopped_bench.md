@@ -1,10 +1,10 @@
 # Stopped-clock testbench
 
-When CLK stops, the converter must keep VOUT at or below VBB/2 in either clock level, and VBOOST must stay at or below 1.8 V when CLK restarts. The stopped-clock sink on VOUT (two switch_p fingers held off) holds VOUT down against the leakage of S1. benches/converter_stopped.sp checks both rows of signoff/converter_2to1.toml, stopped_output and stopped_restart, at fs_hot and ff_hot with VBB at 1.1 V and 8 mismatch samples.
+When CLK stops, the converter must keep VOUT at or below VBB/2 in either clock level, and VBOOST must stay at or below 1.8 V when CLK restarts. The stopped-clock sink on VOUT (four switch_p fingers held off, two for each finger of S1) holds VOUT down against the leakage of S1. benches/converter_stopped.sp checks both rows of signoff/converter_2to1.toml, stopped_output and stopped_restart, at fs_hot and ff_hot with VBB at 1.1 V and 8 mismatch samples.
 
 ## Sequence
 
-The bench starts the unloaded converter cold with `uic`, runs it at `fclk` (100 kHz, a single parameter at the top of the deck) and then stops CLK twice. Note that the other converter benches still run at 250 kHz.
+The bench starts the unloaded converter cold with `uic`, runs it at `fclk` (100 kHz, a single parameter at the top of the deck) and then stops CLK twice.
 
 | Step | CLK | Time at 100 kHz |
 |---|---|---|
@@ -41,6 +41,17 @@ You run the bench from the project root after `make`:
 The transient uses a step and maximum step of an eightieth of a period (125 ns), which costs 8000 points in each stop. At a fortieth of a period, ngspice stepped over the end of the ramp at 7 of the 41 rising CLK edges before the first stop at fs_hot on the schematic, and VBOOST rang up to 1.68 V after them. At an eightieth, every edge in all four samples-0 runs has points inside its ramp. The figures moved by less than 0.1 % between the two steps, except VBOOST at ff_hot on the schematic, which fell from 1.631 V to 1.629 V. One run takes 33 s on the schematic at fs_hot and 36 s on the extracted block at ff_hot on one core (ngspice on the generated run.sp under `taskset -c 0`), and 37 s to 43 s through `signoff sim` while other runs share the machine. With `-j 2`, the 8-sample runs take 4.3 min on the schematic and 5.4 min after extraction.
 
 ## Results
+
+On the block as signed off, ``taskset -c 0,1 signoff run signoff/converter_2to1.toml`` at commit f764438 gives, over the 8 mismatch samples at each corner with VBB 1.1 V:
+
+| Corner | vout_before_v | vout_stop_ratio | iin_stop_high_na | iin_stop_low_na | vboost_restart_max_v |
+|---|---|---|---|---|---|
+| fs_hot | 0.5461 to 0.5466 | 0.9974 to 1.0028 | 1.41 to 1.61 | 35.3 to 46.2 | 1.556 to 1.560 |
+| ff_hot | 0.5483 to 0.5486 | 1.0038 to 1.0058 | 2.41 to 3.31 | 10.6 to 13.7 | 1.549 to 1.561 |
+
+stopped_restart is met. stopped_output misses in 14 of the 16 samples. VOUT still falls through both stops, and the highest VOUT of a stop is its first instant, where VOUT is at the running output's phase-2 level. That level lies above VBB/2 by half of the no-load ripple. In sample 2 at ff_hot, the worst, VOUT runs between 0.5423 V in phase 1 and 0.5541 V in phase 2, starts the low stop at 0.5532 V (1.0058 of VBB/2) and ends it at about 0.235 V (read once from the waveform of that run's deck with ``wrdata``). The block as signed off gives CFLY 66 units against 24 of COUT, which puts the phase-2 level further above the mean than the 48 and 48 units of the block that the figures below were taken on.
+
+The figures below and the checks that follow were taken on the first tiled block (commit 557e16e: 48 CFLY and 48 COUT units, one S1 finger with two sink fingers, no VBOOST hold capacitor) with this bench at 100 kHz.
 
 Samples 0, without mismatch:
 
@@ -110,6 +121,6 @@ The sums agree with the bench within 1 %. No stop draws more than a few tens of 
 
 ## Sign-off
 
-`signoff run signoff/converter_2to1.toml --only spec` ends with spec open. stopped_restart passes, so its row was removed from signoff/pending, and stopped_output fails only where its pending row says. The other checks of a full `signoff run` (drc, lvs, pex and the planted faults) were not run with this bench.
+``taskset -c 0,1 signoff run signoff/converter_2to1.toml`` at commit f764438 runs the bench at both corners with 8 samples each, beside every other check. It ends SIGNOFF OPEN with stopped_output as the only open item, and stopped_restart passes.
 
-The stopped bench was run only at fs_hot and ff_hot and only at VBB 1.1 V, which are the rows' corners. The DC study and the waveform reading were done on the schematic at samples 0, not on the extracted block or the mismatch samples.
+The stopped bench was run only at fs_hot and ff_hot and only at VBB 1.1 V, which are the rows' corners. The DC study and the waveform reading of the Checks section were done on the schematic of the first tiled block at samples 0, not on the block as signed off or the mismatch samples.
