@@ -49,6 +49,16 @@ meas tran vout_high_max max v(vout) from=$&t0 to=$&restart_high
 let t0 = stop_low + period/2
 meas tran vout_low_max max v(vout) from=$&t0 to=$&restart_low
 
+* Read VOUT at each stop's first missed edge and just before its restart
+let t0 = stop_high + period/2
+let t1 = restart_high - period/8
+meas tran vout_high_start find v(vout) at=$&t0
+meas tran vout_high_end find v(vout) at=$&t1
+let t0 = stop_low + period/2
+let t1 = restart_low - period/8
+meas tran vout_low_start find v(vout) at=$&t0
+meas tran vout_low_end find v(vout) at=$&t1
+
 * Average the VBB current over the second half of each stop, once the last edge has settled
 let t0 = restart_high - hold/2
 meas tran ivbb_high avg i(vbb) from=$&t0 to=$&restart_high
@@ -78,10 +88,15 @@ let vboost_restart_max_v = vboost_high_max
 if vboost_low_max > vboost_high_max
   let vboost_restart_max_v = vboost_low_max
 end
+let vout_stop_rise_mv = (vout_high_end - vout_high_start)/1m
+if vout_low_end - vout_low_start > vout_high_end - vout_high_start
+  let vout_stop_rise_mv = (vout_low_end - vout_low_start)/1m
+end
 let vout_before_v = vout_before
 echo "vout_before_v = $&vout_before_v"
 echo "vout_stop_max_v = $&vout_stop_max_v"
 echo "vout_stop_ratio = $&vout_stop_ratio"
+echo "vout_stop_rise_mv = $&vout_stop_rise_mv"
 echo "iin_stop_high_na = $&iin_stop_high_na"
 echo "iin_stop_low_na = $&iin_stop_low_na"
 echo "iin_stop_na = $&iin_stop_na"

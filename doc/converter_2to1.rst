@@ -40,7 +40,7 @@ Operating conditions
    * - Temperature
      - -40 C to 85 C
    * - Clock
-     - 100 kHz for loads up to about 700 nA, raised to 1 MHz for loads up to about 2 uA (see the sweeps)
+     - 100 kHz for loads up to 200 nA, raised to 1 MHz for loads up to 2 uA; at tt VOUT reaches 0.46 V at 0.63 uA and 4.0 uA (see Performance)
    * - Load on VOUT
      - a current sink, with no capacitance needed outside the block
    * - Start-up
@@ -55,7 +55,7 @@ The table gives every row of signoff/converter_2to1.limits.toml and of the proje
 
 .. include:: converter_2to1_extracted.rst
 
-The DRC, LVS, extraction and lock checks pass, and so do all three planted faults (see Planted faults). Every row of the specification is met at every corner. The least margins are:
+The DRC, LVS, extraction and lock checks pass, and so do all three planted faults (see Planted faults). Every locked row of the specification, and every row of the project's own but ``stopped_output``, is met at every corner. The least margins are:
 
 .. list-table::
    :header-rows: 1

@@ -24,6 +24,7 @@ Each stop holds CLK for 1 ms beyond the half period that follows its last edge, 
 | vout_before_v | V | mean VOUT over the last 5 periods before the first stop |
 | vout_stop_max_v | V | highest VOUT in either stop, from the first missed edge to the restart edge |
 | vout_stop_ratio | | vout_stop_max_v over VBB/2 |
+| vout_stop_rise_mv | mV | VOUT an eighth of a period before the restart edge less VOUT at the first missed edge, the larger of the two stops |
 | iin_stop_high_na, iin_stop_low_na | nA | mean VBB current over the second half of each stop, positive into the block |
 | iin_stop_na | nA | the larger of the two stop currents |
 | vboost_restart_max_v | V | highest VBOOST over 20 periods after either restart |
