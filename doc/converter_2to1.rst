@@ -51,7 +51,7 @@ Start the block at the nominal clock. A block started cold at 1 MHz never lifts 
 Specification
 -------------
 
-The table gives every row of signoff/converter_2to1.limits.toml and of the project's own rows in signoff/converter_2to1.toml at every corner, each figure followed by its margin to the limit. It comes from ``signoff run signoff/converter_2to1.toml`` at commit f764438 under ``taskset -c 0,1``, on Magic's extracted netlist, and doc/spec_table.tcl writes it from that run's values table.
+The table gives every row of signoff/converter_2to1.limits.toml and of the project's own rows in signoff/converter_2to1.toml at every corner, each figure followed by its margin to the limit. It comes from ``signoff run signoff/converter_2to1.toml`` at commit 88a45d8, on Magic's extracted netlist, and doc/spec_table.tcl writes it from that run's values table. Every figure of the rows that the run at commit f764438 also had is the same in both runs.
 
 .. include:: converter_2to1_extracted.rst
 
@@ -102,8 +102,14 @@ The DRC, LVS, extraction and lock checks pass, and so do all three planted fault
    * - stopped_restart
      - 1.561 V at ff_hot, VBB 1.1 V
      - 0.239 V
+   * - stopped_supply
+     - 46.2 nA at fs_hot, VBB 1.1 V
+     - 103.8 nA
+   * - stopped_decay
+     - -325.6 mV at ff_hot, VBB 1.1 V
+     - 325.6 mV
 
-The project's own row ``stopped_output`` misses by up to 0.0058 (see Stopping the clock), and it stands in signoff/pending. Of the stretch rows, ``efficiency_heavy`` is met with 58.37 % at worst (fs_hot), and ``ripple`` is missed at every corner, with 62.7 mV to 77.9 mV against 20 mV. A clock high enough for 20 mV would be about four times the nominal one, where the efficiency at 200 nA is under 30 % (see the clock sweep), so the ripple row is left as a measured miss. If you need a smaller ripple, add capacitance on VOUT outside the block.
+The project's own row ``stopped_output`` misses by up to 0.0058 (see Stopping the clock), and it stands in signoff/pending. Of the stretch rows, ``efficiency_heavy`` is met with 58.37 % at worst (fs_hot), and ``ripple`` is missed at every corner, with 62.7 mV to 77.9 mV against 20 mV. The clock can rise only as far as the efficiency at fs_hot allows. At 115 kHz, with the loaded bench's clock changed in a copy of the project at commit 88a45d8 (``signoff sim signoff/converter_2to1.toml loaded --samples 0``), the efficiency at fs_hot is 46.01 % and the ripple 55.6 mV (tt) to 69.4 mV (fs_hot). A clock high enough for 20 mV would be about four times the nominal one, where the efficiency at 200 nA is under 30 % (see the clock sweep), so the ripple row is left as a measured miss with 55.6 mV to 69.4 mV as its best figure. If you need a smaller ripple, add capacitance on VOUT outside the block.
 
 In the loaded bench VBOOST is 1.396 V at tt and 1.380 V at ss_cold, and the dead time between the phase nets is 16.6 ns and 11.6 ns at tt and 117.7 ns and 72.5 ns at ss_cold (rising and falling CLK edge).
 
@@ -225,7 +231,7 @@ Stopping the clock
 
 The clock can stop in either level. S1's leakage then charges VOUT, and the four sink fingers draw more than S1 leaks, so VOUT falls towards VSS during a stop and the restart is a cold start. benches/converter_stopped.sp starts the unloaded block, stops CLK for 1 ms held high, restarts it, and stops it for 1 ms held low. doc/stopped_bench.md describes the bench and the checks of its measurements.
 
-With CLK held high the VBB current during the stop is 1.4 nA to 3.3 nA, and with CLK held low 10.6 nA to 46.2 nA, at fs_hot and ff_hot with VBB 1.1 V over the 8 mismatch samples, so there is no shoot-through. VOUT falls through both stops. In sample 2 at ff_hot, the worst for ``stopped_output``, it starts the high stop at 0.5405 V and ends it at 0.0005 V, and it starts the low stop at 0.5532 V and ends it at about 0.235 V. VBOOST after a restart peaks at 1.561 V at worst, against the 1.8 V rating.
+With CLK held high the VBB current during the stop is 1.4 nA to 3.3 nA, and with CLK held low 10.6 nA to 46.2 nA, at fs_hot and ff_hot with VBB 1.1 V over the 8 mismatch samples, so there is no shoot-through, and the row ``stopped_supply`` holds the larger of the two to the 150 nA no-load limit. VOUT falls through both stops, by at least 325.6 mV over a stop, which the row ``stopped_decay`` checks. In sample 2 at ff_hot, the worst for ``stopped_output``, it starts the high stop at 0.5405 V and ends it at 0.0005 V, and it starts the low stop at 0.5532 V and ends it at about 0.235 V. VBOOST after a restart peaks at 1.561 V at worst, against the 1.8 V rating.
 
 ``stopped_output`` compares the highest VOUT of a stop with VBB/2, and that highest VOUT is the first instant of the stop. There VOUT is still at the running output's phase-2 level, which lies above VBB/2 by half of the no-load ripple, because the sink fingers and the booster draw current from VOUT while the clock runs. That is 0.5532 V at ff_hot, 3.2 mV above VBB/2, so the row misses by 0.0058, and 14 of the 16 samples end above 1. The row stays open in signoff/pending with that figure. S1's leakage does not lift VOUT during a stop.
 
