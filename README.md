@@ -94,6 +94,7 @@ The converter is signed off by `signoff run signoff/converter_2to1.toml`, on the
 | unloaded | benches/converter_unloaded.sp | no load, CLK at 100 kHz |
 | loaded | benches/converter_loaded.sp | 200 nA, CLK at 100 kHz |
 | heavy | benches/converter_heavy.sp | 2 uA, CLK started at 100 kHz and raised to 1 MHz after five periods |
+| stopped | benches/converter_stopped.sp | no load, CLK at 100 kHz held high for 1 ms, restarted, then held low for 1 ms (doc/stopped_bench.md) |
 | rout | benches/rout.tcl | a command bench: the block at 25 kHz and at a fast clock chosen for each corner, against model/rout.tcl |
 
 Every bench starts cold, with VBB ramped from 0 V over 2 us and every node at 0 V, at the nominal 100 kHz clock. A block started cold at the raised clock never starts at ss_cold, so the heavy bench raises its clock only once the block runs. A load is ramped in over ten clock periods from the fifth, because a load drawn while VOUT is still at ground pulls VOUT below ground, where the VBOOST domain cannot start.
