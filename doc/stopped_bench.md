@@ -50,7 +50,7 @@ On the block as signed off, ``taskset -c 0,1 signoff run signoff/converter_2to1.
 | fs_hot | 0.5461 to 0.5466 | 0.9974 to 1.0028 | 1.41 to 1.61 | 35.3 to 46.2 | 1.556 to 1.560 |
 | ff_hot | 0.5483 to 0.5486 | 1.0038 to 1.0058 | 2.41 to 3.31 | 10.6 to 13.7 | 1.549 to 1.561 |
 
-stopped_restart is met, and so are the two rows added at commit 88a45d8 (``signoff run signoff/converter_2to1.toml`` at that commit gives the same figures as above): stopped_supply, with 46.2 nA at worst against 150 nA, and stopped_decay, with VOUT falling by at least 325.6 mV over a stop. stopped_output misses in 14 of the 16 samples. VOUT still falls through both stops, and the highest VOUT of a stop is its first instant, where VOUT is at the running output's phase-2 level. That level lies above VBB/2 by half of the no-load ripple. In sample 2 at ff_hot, the worst, VOUT runs between 0.5423 V in phase 1 and 0.5541 V in phase 2, starts the low stop at 0.5532 V (1.0058 of VBB/2) and ends it at about 0.235 V (read once from the waveform of that run's deck with ``wrdata``). The block as signed off gives CFLY 66 units against 24 of COUT, which puts the phase-2 level further above the mean than the 48 and 48 units of the block that the figures below were taken on.
+stopped_restart is met, and so are the two rows added at commit 88a45d8 (``signoff run signoff/converter_2to1.toml`` at that commit gives the same figures as above): stopped_supply, with 46.2 nA at worst against 150 nA, and stopped_decay, with VOUT falling by at least 325.6 mV over a stop. stopped_output misses in 14 of the 16 samples. VOUT still falls through both stops, and the highest VOUT of a stop is its first instant, where VOUT is at the running output's phase-2 level. That level lies about half of the no-load ripple above the running mean, which sits only 1.5 mV below VBB/2. In sample 2 at ff_hot, the worst, VOUT runs between 0.5423 V in phase 1 and 0.5541 V in phase 2, starts the low stop at 0.5532 V (1.0058 of VBB/2) and ends it at about 0.235 V (read once from the waveform of that run's deck with ``wrdata``). The block as signed off gives CFLY 66 units against 24 of COUT, which puts the phase-2 level further above the mean than the 48 and 48 units of the block that the figures below were taken on.
 
 The figures below and the checks that follow were taken on the first tiled block (commit 557e16e: 48 CFLY and 48 COUT units, one S1 finger with two sink fingers, no VBOOST hold capacitor) with this bench at 100 kHz.
 
