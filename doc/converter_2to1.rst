@@ -109,6 +109,8 @@ The DRC, LVS, extraction and lock checks pass, and so do all three planted fault
      - -325.6 mV at ff_hot, VBB 1.1 V
      - 325.6 mV
 
+The heavy row is judged without mismatch. Over the 8 mismatch samples at ss_cold (``signoff sim signoff/converter_2to1.toml heavy --corner ss_cold --samples 8`` at commit db72745) the heavy VOUT lies between 0.4617 V and 0.4658 V, so the least margin there is 1.7 mV. A copy of this block's extracted netlist with two inverter pairs buffering the phases that run to S1's and S4's drivers, the trunks' wiring moved onto the buffered nets, gave only 1.2 mV more at ss_cold. On the earlier block, deleting all wiring of the phase nets and of the generator's inner nets gave 9.2 mV (see Design changes after extraction), so a faster non-overlap generator is the place to look for margin.
+
 The project's own row ``stopped_output`` misses by up to 0.0058 (see Stopping the clock), and it stands in signoff/pending. Of the stretch rows, ``efficiency_heavy`` is met with 58.37 % at worst (fs_hot), and ``ripple`` is missed at every corner, with 62.7 mV to 77.9 mV against 20 mV. The clock can rise only as far as the efficiency at fs_hot allows. At 115 kHz, with the loaded bench's clock changed in a copy of the project at commit 88a45d8 (``signoff sim signoff/converter_2to1.toml loaded --samples 0``), the efficiency at fs_hot is 46.01 % and the ripple 55.6 mV (tt) to 69.4 mV (fs_hot). A clock high enough for 20 mV would be about four times the nominal one, where the efficiency at 200 nA is under 30 % (see the clock sweep), so the ripple row is left as a measured miss with 55.6 mV to 69.4 mV as its best figure. If you need a smaller ripple, add capacitance on VOUT outside the block.
 
 In the loaded bench VBOOST is 1.396 V at tt and 1.380 V at ss_cold, and the dead time between the phase nets is 16.6 ns and 11.6 ns at tt and 117.7 ns and 72.5 ns at ss_cold (rising and falling CLK edge).
