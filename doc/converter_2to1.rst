@@ -259,7 +259,7 @@ model/rout.tcl gives the output resistance from CFLY, COUT, the parasitic capaci
 * the droop of COUT alone during the dead times, tdead (CFLY tdead fclk + COUT) / (COUT (CFLY + COUT)), where tdead is the mean of the two dead times;
 * the fast-switching limit, (R1 + R2 + R3 + R4) / (4 D), where D = 0.5 - fclk tdead is each phase's share of the period.
 
-The first two parts are the exact charge-balance result for ideal switches with dead time, (2 CFLY tdead + COUT T)\ :sup:`2` / (4 CFLY COUT T (CFLY + COUT)) with T the clock period, which studies/rout_periodic.py confirms. The COUT that the stage sees includes the mean of the booster's two flying capacitors, because the booster resets its low flying node to VOUT, so in each half period one of them stands beside COUT. On the schematic, a copy with an ideal VBOOST source in place of the booster gives the model's slow-switching resistance.
+The first two parts are the exact charge-balance result for ideal switches with dead time, (2 CFLY tdead + COUT T)\ :sup:`2` / (4 CFLY COUT T (CFLY + COUT)) with T the clock period. studies/rout_periodic.py gives the same to within 0.01 % at 2 MHz with 90 ns of dead time, with 0.1 ohm switches (tests/rout_model.test). The COUT that the stage sees includes the mean of the booster's two flying capacitors, because the booster resets its low flying node to VOUT, so in each half period one of them stands beside COUT. On the schematic, a copy with an ideal VBOOST source in place of the booster gives the model's slow-switching resistance.
 
 benches/rout.tcl takes CFLY, COUT and the booster capacitors from the netlist, with each MIM size's capacitance measured at the corner by an AC run of the kit model, and adds any wiring capacitance between the same nets. It runs the block from a cold start for 10 periods at 100 kHz and then at the run's own clock with a load step (50 nA to 100 nA at 25 kHz, 1 uA to 3 uA at the fast clock), and takes the resistance as the difference of the mean VOUT over the step. The fast clock is the lowest of 1 MHz to 10 MHz, in steps of about a quarter, at which the model's slow part is under a third of the total. The switch resistances come from an operating point of the switch leaves' schematics at the mean VOUT and VBOOST of each transient.
 
