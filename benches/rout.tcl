@@ -295,7 +295,11 @@ proc routbench::figures {figures names deck} {
 }
 
 # Measure the plate-to-plate capacitance of each MIM size at the corner
+# A side with no units, such as a booster left out of a netlist, gives no capacitance and runs nothing.
 proc routbench::mim_capacitance {sizes} {
+    if {[llength $sizes] == 0} {
+        return 0.0
+    }
     set header [routbench::env SIGNOFF_HEADER]
     set deck "* MIM capacitance at the corner\n.include \"$header\"\n"
     set distinct [lsort -unique [lmap size $sizes {lrange $size 0 1}]]
@@ -497,11 +501,7 @@ proc routbench::main {} {
     set cout [expr {[routbench::mim_capacitance [dict get $survey cout]] + [dict get $survey cout_wire]}]
     set boost {}
     foreach side {boost1 boost2} {
-        set units 0.0
-        if {[llength [dict get $survey $side]] > 0} {
-            set units [routbench::mim_capacitance [dict get $survey $side]]
-        }
-        lappend boost [expr {$units + [dict get $survey ${side}_wire]}]
+        lappend boost [expr {[routbench::mim_capacitance [dict get $survey $side]] + [dict get $survey ${side}_wire]}]
     }
     set cout_seen [routbench::output_capacitance $cout {*}$boost]
     set capacitance [list $cfly $cout_seen [dict get $survey cbot]]

@@ -45,6 +45,15 @@ proc rout::slow {cfly cout fclk} {
     return $slow
 }
 
+# Read a dead time, which must leave each phase some of its half period
+proc rout::dead_time {fclk tdead} {
+    set dead [rout::nonnegative tdead $tdead]
+    if {$dead >= 0.5 / $fclk || 0.5 - $fclk * $dead <= 0} {
+        error "rout: tdead must be below 1/(2 fclk) = [expr {0.5 / $fclk}], not $tdead"
+    }
+    return $dead
+}
+
 # Work out the droop of COUT alone while both phases are open
 # During each dead time CFLY floats and the load drains COUT only. With the switches
 # ideal, charge balance over a period gives (2 C td + Co T)^2 / (4 C Co T (C + Co)) in all,
@@ -53,10 +62,7 @@ proc rout::dead {cfly cout fclk tdead} {
     set cfly [rout::positive cfly $cfly]
     set cout [rout::positive cout $cout]
     set fclk [rout::positive fclk $fclk]
-    set dead [rout::nonnegative tdead $tdead]
-    if {$dead >= 0.5 / $fclk} {
-        error "rout: tdead must be below 1/(2 fclk) = [expr {0.5 / $fclk}], not $tdead"
-    }
+    set dead [rout::dead_time $fclk $tdead]
     set droop [expr {$dead * ($cfly * $dead * $fclk + $cout) / ($cout * ($cfly + $cout))}]
     if {$droop == Inf} {
         error "rout: cfly $cfly and cout $cout give no finite dead-time droop"
@@ -68,11 +74,8 @@ proc rout::dead {cfly cout fclk tdead} {
 # Every switch carries half of the output charge in its own phase.
 proc rout::fast {r1 r2 r3 r4 fclk tdead} {
     set fclk [rout::positive fclk $fclk]
-    set dead [rout::nonnegative tdead $tdead]
+    set dead [rout::dead_time $fclk $tdead]
     set duty [expr {0.5 - $fclk * $dead}]
-    if {$dead >= 0.5 / $fclk || $duty <= 0} {
-        error "rout: tdead must be below 1/(2 fclk) = [expr {0.5 / $fclk}], not $tdead"
-    }
 
     set total 0.0
     foreach name {r1 r2 r3 r4} {

@@ -382,6 +382,10 @@ namespace eval benchtest {
         agrees $mim [expr {2 * $mim_model}] 0.01
     } -result 1
 
+    test routbench-mim-3 {no units give no capacitance, with no deck run} -body {
+        routbench::mim_capacitance {}
+    } -result 0.0
+
     set fingers [lrepeat 10 {0.42 0.35 1}]
     set survey [dict create s1 {{4.2 1 1}} s2 $fingers s3 $fingers s4 $fingers]
     set reference [expr {1e3 * $ron_1um / $switch_width}]
