@@ -1,5 +1,23 @@
 # VBOOST gate booster
 
+# Heights of the middle of a pair's lowest and highest ring bands
+proc tiler::bottom_band {pair} {
+    return [expr {[lindex [dict get $pair nring outer] 1] + [tiler::height guard_ptap] / 2}]
+}
+
+proc tiler::top_band {pair} {
+    return [expr {[lindex [dict get $pair pring outer] 3] - [tiler::height guard_ptap] / 2}]
+}
+
+# Join one port of copies placed in a row with a metal3 trunk at a height
+proc tiler::join_copies {instances port y} {
+    set points {}
+    foreach instance $instances {
+        lappend points {*}[tiler::via_point $instance $port]
+    }
+    return [tiler::trunk $points $y]
+}
+
 # Place the plate drivers as switch driver halves in two rings, and join their nets
 # From left to right the inverters make CLKB from CLK, PB from CLKB and PA
 # from CLK, so that PA's crossing is the nearest to a MIM array on the right
@@ -35,16 +53,8 @@ proc tiler::plate_drivers {x y {strength 1}} {
 
     # Join the parallel outputs of each plate
     if {$strength > 1} {
-        set outputs {}
-        foreach driver $pbs {
-            lappend outputs {*}[tiler::via_point $driver OUT]
-        }
-        tiler::trunk $outputs [expr {[lindex [dict get $pair nring outer] 1] + $band / 2}]
-        set outputs {}
-        foreach driver [lrange $uppers [expr {$strength + 1}] end] {
-            lappend outputs {*}[tiler::via_point $driver OUT]
-        }
-        tiler::trunk $outputs [expr {[lindex [dict get $pair pring outer] 3] - $band / 2}]
+        tiler::join_copies $pbs OUT [tiler::bottom_band $pair]
+        tiler::join_copies [lrange $uppers [expr {$strength + 1}] end] OUT [tiler::top_band $pair]
     }
 
     # Find each plate net on the upper crossing's end
@@ -66,16 +76,8 @@ proc tiler::booster_pair {x y {count 1}} {
         dict set pair $net [tiler::via_point $upper $net]
     }
     if {$count > 1} {
-        set points {}
-        foreach lower [dict get $pair lowers] {
-            lappend points {*}[tiler::via_point $lower N2]
-        }
-        tiler::trunk $points [expr {[lindex [dict get $pair nring outer] 1] + $band / 2}]
-        set points {}
-        foreach upper [dict get $pair uppers] {
-            lappend points {*}[tiler::via_point $upper N1]
-        }
-        tiler::trunk $points [expr {[lindex [dict get $pair pring outer] 3] - $band / 2}]
+        tiler::join_copies [dict get $pair lowers] N2 [tiler::bottom_band $pair]
+        tiler::join_copies [dict get $pair uppers] N1 [tiler::top_band $pair]
     }
     dict set pair box [list $x $y {*}[lrange [tiler::extent [list [dict get $pair nring outer] [dict get $pair pring outer]]] 2 3]]
     return $pair
