@@ -2,6 +2,7 @@
 # Datasheet sweeps
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. model rout.tcl]
+source [file join $here .. studies corner.tcl]
 
 namespace eval sweeps {
     variable root [file dirname $::here]
@@ -273,31 +274,8 @@ proc sweeps::header {corner} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "sweeps: PDK_ROOT is not set"
     }
-    set base [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set rescap [expr {$res eq "nom" && $cap eq "nom" ? "res_typical__cap_typical" : "res_${res}__cap_${cap}"}]
-    set files {}
-    foreach name [list parameters_fet_$process parameters_res_$res parameters_cap_$cap \
-            models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
-        lappend files [file join $base continuous $name.spice]
-    }
-    lappend files [file join $base corners $process.spice] [file join $base corners $process specialized_cells.spice] \
-        [file join $base rescap $rescap.spice] [file join $base rescap ${rescap}__lin.spice]
-
-    set text "* run at $process, $vbb V, $temp C, res $res, cap $cap\n"
-    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
-        append text ".param $name=0\n"
-    }
-    foreach name {corner_factor process_mc_factor mismatch_factor} {
-        append text ".param $name=1\n"
-    }
-    foreach path $files {
-        if {![file isfile $path]} {
-            error "sweeps: the kit has no $path"
-        }
-        append text ".include $path\n"
-    }
-    append text ".option seed=1\n.temp $temp\n.param vdd=$vbb\n"
-    return $text
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    return "[corner::header $kit $process $res $cap $temp $vbb]\n"
 }
 
 # Write a number for a deck

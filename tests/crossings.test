@@ -247,7 +247,7 @@ namespace eval crosstest {
     # Corner headers
 
     test crossings-header-1 {ss with res low and cap high takes the res_low__cap_high files} -body {
-        set header [crossings::header $kit ss low high -40 1.0]
+        set header [corner::header $kit ss low high -40 1.0]
         set lines [split $header \n]
         say "header of [llength $lines] lines"
         list [lindex $lines 0] [lsearch -all -inline $lines *rescap*] [lrange $lines end-2 end]
@@ -256,29 +256,29 @@ namespace eval crosstest {
         {{.option seed=1} {.temp -40} {.param vdd=1.0}}]
 
     test crossings-header-2 {fs with nominal res and cap takes the nom parameters and the typical rescap} -body {
-        set lines [split [crossings::header $kit fs nom nom 85 1.1] \n]
+        set lines [split [corner::header $kit fs nom nom 85 1.1] \n]
         lmap line [lsearch -all -inline $lines {.include*}] {file tail [lindex $line 1]}
     } -result {parameters_fet_fs.spice parameters_res_nom.spice parameters_cap_nom.spice models_global.spice models_fet.spice models_bjt.spice models_diodes.spice models_resistors.spice models_capacitors.spice fs.spice specialized_cells.spice res_typical__cap_typical.spice res_typical__cap_typical__lin.spice}
 
     test crossings-header-3 {the header sets the mismatch switches as signoff does} -body {
-        lrange [split [crossings::header $kit ss low low -40 0.9] \n] 1 5
+        lrange [split [corner::header $kit ss low low -40 0.9] \n] 1 5
     } -result {{.param MC_MM_SWITCH=0} {.param MC_PR_SWITCH=0} {.param corner_factor=1} {.param process_mc_factor=1} {.param mismatch_factor=1}}
 
     test crossings-header-4 {a corner that the kit lacks fails} -body {
-        crossings::header $kit ff low low 85 1.0
-    } -returnCodes error -result {crossings: the kit has no continuous/parameters_fet_ff.spice}
+        corner::header $kit ff low low 85 1.0
+    } -returnCodes error -result {corner: the kit has no continuous/parameters_fet_ff.spice}
 
     test crossings-header-5 {a rescap pair that the kit lacks fails} -body {
-        crossings::header $kit ss nom low -40 1.0
-    } -returnCodes error -match glob -result {crossings: the kit has no *}
+        corner::header $kit ss nom low -40 1.0
+    } -returnCodes error -match glob -result {corner: the kit has no *}
 
     test crossings-header-6 {an unknown cap corner fails} -body {
-        crossings::header $kit ss low typical -40 1.0
-    } -returnCodes error -result {crossings: cap corner must be one of low, high, nom, not 'typical'}
+        corner::header $kit ss low typical -40 1.0
+    } -returnCodes error -result {corner: cap corner must be one of low, high, nom, not 'typical'}
 
     test crossings-header-7 {a garbled temperature fails} -body {
-        crossings::header $kit ss low low -40C 1.0
-    } -returnCodes error -result {crossings: temperature must be a plain number, not '-40C'}
+        corner::header $kit ss low low -40C 1.0
+    } -returnCodes error -result {corner: temperature must be a plain number, not '-40C'}
 
     # Decks
 

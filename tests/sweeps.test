@@ -302,7 +302,7 @@ namespace eval sweepstest {
         set kit [kit]
         file delete [file join $kit sky130A libs.tech combined corners ss specialized_cells.spice]
         with_kit $kit {sweeps::header ss_cold}
-    } -returnCodes error -match glob -result {sweeps: the kit has no */corners/ss/specialized_cells.spice}
+    } -returnCodes error -result {corner: the kit has no corners/ss/specialized_cells.spice}
 
     test sweeps-header-4 {an unknown corner fails} -body {
         sweeps::header sf_hot

@@ -1,4 +1,5 @@
 # Crossing study decks and verdicts
+source [file join [file dirname [file dirname [file normalize [info script]]]] corner.tcl]
 
 namespace eval crossings {
     variable ratio_min 0.92
@@ -148,61 +149,6 @@ proc crossings::judge {bench vbb parsed} {
 
     set verdict [expr {[llength $misses] == 0 ? "pass" : "fail"}]
     return [dict create ratio $ratio verdict $verdict misses $misses]
-}
-
-# Give the kit's model files for a fet, res and cap corner
-# The nominal parameter files are named nom, and their rescap file typical.
-proc crossings::models {kit fet res cap} {
-    foreach {kind name choices} [list fet $fet {tt ss ff sf fs} res $res {low high nom} cap $cap {low high nom}] {
-        if {$name ni $choices} {
-            error "crossings: $kind corner must be one of [join $choices {, }], not '$name'"
-        }
-    }
-    set rescap [string map {nom typical} "res_${res}__cap_${cap}"]
-    set files [list \
-        continuous/parameters_fet_$fet.spice \
-        continuous/parameters_res_$res.spice \
-        continuous/parameters_cap_$cap.spice \
-        continuous/models_global.spice \
-        continuous/models_fet.spice \
-        continuous/models_bjt.spice \
-        continuous/models_diodes.spice \
-        continuous/models_resistors.spice \
-        continuous/models_capacitors.spice \
-        corners/$fet.spice \
-        corners/$fet/specialized_cells.spice \
-        rescap/$rescap.spice \
-        rescap/${rescap}__lin.spice]
-    set paths {}
-    foreach file $files {
-        set path [file join $kit $file]
-        if {![file isfile $path]} {
-            error "crossings: the kit has no $file"
-        }
-        lappend paths $path
-    }
-    return $paths
-}
-
-# Write the corner header in the form that signoff gives its decks
-proc crossings::header {kit fet res cap temp vbb} {
-    foreach {name text} [list temperature $temp VBB $vbb] {
-        if {![number $text]} {
-            error "crossings: $name must be a plain number, not '$text'"
-        }
-    }
-    set lines [list "* run at $fet, $vbb V, $temp C, res $res, cap $cap"]
-    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
-        lappend lines ".param $name=0"
-    }
-    foreach name {corner_factor process_mc_factor mismatch_factor} {
-        lappend lines ".param $name=1"
-    }
-    foreach path [models $kit $fet $res $cap] {
-        lappend lines ".include $path"
-    }
-    lappend lines ".option seed=1" ".temp $temp" ".param vdd=$vbb"
-    return [join $lines \n]
 }
 
 # Put a bench's body under a header and the netlist, with extra control lines before its .endc

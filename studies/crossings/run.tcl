@@ -110,7 +110,7 @@ proc study::write_deck {setting} {
     variable save_waves
     dict with setting {}
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set header [crossings::header $kit $fet $res $cap $temp_c $vbb_v]
+    set header [corner::header $kit $fet $res $cap $temp_c $vbb_v]
     set text [slurp [file join $root benches converter_$bench.sp]]
 
     # Take the VBOOST peak over the whole run, start-up included
