@@ -34,6 +34,44 @@ meas tran pvbb avg pvbb_w from=$&t0 to=$&t1
 meas tran pclk avg pclk_w from=$&t0 to=$&t1
 meas tran vboost_avg avg v(xdut.vboost) from=$&t0 to=$&t1
 
+* Time the phases and the switch gates in the last period of the window
+* Each search starts a quarter period before its clock edge. The VBOOST gates
+* are timed at half of the mean VBOOST, the others at half of VBB.
+let half = v(vbb)[length(v(vbb))-1]/2
+let boost_half = vboost_avg/2
+let rise_edge = t1 - period - period/4
+let fall_edge = rise_edge + period/2
+meas tran clk_rise when v(clk)=$&half rise=1 td=$&rise_edge
+meas tran p2_fall when v(xdut.p2)=$&half fall=1 td=$&rise_edge
+meas tran p1_rise when v(xdut.p1)=$&half rise=1 td=$&rise_edge
+meas tran g3_fall when v(xdut.g3)=$&boost_half fall=1 td=$&rise_edge
+meas tran g4_fall when v(xdut.g4)=$&half fall=1 td=$&rise_edge
+meas tran g1_fall when v(xdut.g1)=$&half fall=1 td=$&rise_edge
+meas tran g2_rise when v(xdut.g2)=$&boost_half rise=1 td=$&rise_edge
+meas tran clk_fall when v(clk)=$&half fall=1 td=$&fall_edge
+meas tran p1_fall when v(xdut.p1)=$&half fall=1 td=$&fall_edge
+meas tran p2_rise when v(xdut.p2)=$&half rise=1 td=$&fall_edge
+meas tran g1_rise when v(xdut.g1)=$&half rise=1 td=$&fall_edge
+meas tran g2_fall when v(xdut.g2)=$&boost_half fall=1 td=$&fall_edge
+meas tran g3_rise when v(xdut.g3)=$&boost_half rise=1 td=$&fall_edge
+meas tran g4_rise when v(xdut.g4)=$&half rise=1 td=$&fall_edge
+
+* Give each edge after its clock edge, in ns
+let dead_rise_ns = (p1_rise - p2_fall)/1n
+let dead_fall_ns = (p2_rise - p1_fall)/1n
+let p2_fall_ns = (p2_fall - clk_rise)/1n
+let p1_rise_ns = (p1_rise - clk_rise)/1n
+let s3_off_ns = (g3_fall - clk_rise)/1n
+let s4_off_ns = (g4_fall - clk_rise)/1n
+let s1_on_ns = (g1_fall - clk_rise)/1n
+let s2_on_ns = (g2_rise - clk_rise)/1n
+let p1_fall_ns = (p1_fall - clk_fall)/1n
+let p2_rise_ns = (p2_rise - clk_fall)/1n
+let s1_off_ns = (g1_rise - clk_fall)/1n
+let s2_off_ns = (g2_fall - clk_fall)/1n
+let s3_on_ns = (g3_rise - clk_fall)/1n
+let s4_on_ns = (g4_rise - clk_fall)/1n
+
 * Report currents as positive nA
 let efficiency_pct = 100*vout_avg*iload/(pvbb + pclk)
 let iin_na = pvbb/v(vbb)[length(v(vbb))-1]/1n
@@ -42,5 +80,19 @@ echo "vout_v = $&vout_v"
 echo "efficiency_pct = $&efficiency_pct"
 echo "vboost_v = $&vboost_avg"
 echo "iin_na = $&iin_na"
+echo "dead_rise_ns = $&dead_rise_ns"
+echo "dead_fall_ns = $&dead_fall_ns"
+echo "p2_fall_ns = $&p2_fall_ns"
+echo "p1_rise_ns = $&p1_rise_ns"
+echo "s3_off_ns = $&s3_off_ns"
+echo "s4_off_ns = $&s4_off_ns"
+echo "s1_on_ns = $&s1_on_ns"
+echo "s2_on_ns = $&s2_on_ns"
+echo "p1_fall_ns = $&p1_fall_ns"
+echo "p2_rise_ns = $&p2_rise_ns"
+echo "s1_off_ns = $&s1_off_ns"
+echo "s2_off_ns = $&s2_off_ns"
+echo "s3_on_ns = $&s3_on_ns"
+echo "s4_on_ns = $&s4_on_ns"
 .endc
 .end
