@@ -72,6 +72,23 @@ let s2_off_ns = (g2_fall - clk_fall)/1n
 let s3_on_ns = (g3_rise - clk_fall)/1n
 let s4_on_ns = (g4_rise - clk_fall)/1n
 
+* Take the break-before-make gap of each pair of switches that would short
+* VBB to VOUT (S1 and S3) or VOUT to VSS (S2 and S4), and the least of the four
+let gap_s1_s3_ns = s3_on_ns - s1_off_ns
+let gap_s2_s4_ns = s4_on_ns - s2_off_ns
+let gap_s3_s1_ns = s1_on_ns - s3_off_ns
+let gap_s4_s2_ns = s2_on_ns - s4_off_ns
+let gap_min_ns = gap_s1_s3_ns
+if gap_s2_s4_ns < gap_min_ns
+  let gap_min_ns = gap_s2_s4_ns
+end
+if gap_s3_s1_ns < gap_min_ns
+  let gap_min_ns = gap_s3_s1_ns
+end
+if gap_s4_s2_ns < gap_min_ns
+  let gap_min_ns = gap_s4_s2_ns
+end
+
 * Report currents as positive nA
 let efficiency_pct = 100*vout_avg*iload/(pvbb + pclk)
 let iin_na = pvbb/v(vbb)[length(v(vbb))-1]/1n
@@ -94,5 +111,10 @@ echo "s1_off_ns = $&s1_off_ns"
 echo "s2_off_ns = $&s2_off_ns"
 echo "s3_on_ns = $&s3_on_ns"
 echo "s4_on_ns = $&s4_on_ns"
+echo "gap_s1_s3_ns = $&gap_s1_s3_ns"
+echo "gap_s2_s4_ns = $&gap_s2_s4_ns"
+echo "gap_s3_s1_ns = $&gap_s3_s1_ns"
+echo "gap_s4_s2_ns = $&gap_s4_s2_ns"
+echo "gap_min_ns = $&gap_min_ns"
 .endc
 .end

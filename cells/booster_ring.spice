@@ -2,12 +2,12 @@
 .subckt booster_ring CLK VBB VOUT VBOOST VSS
 
 * Plate drivers on VBB
-XD1N CLK CLKB VSS switch_driver_n
-XD1P CLK CLKB VBB switch_driver_p
-XD2N CLKB PB VSS switch_driver_n
-XD2P CLKB PB VBB switch_driver_p
-XD3N CLK PA VSS switch_driver_n
-XD3P CLK PA VBB switch_driver_p
+XD1N CLK CLKB VSS plate_driver_n
+XD1P CLK CLKB VBB plate_driver_p
+XD2N CLKB PB VSS plate_driver_n
+XD2P CLKB PB VBB plate_driver_p
+XD3N CLK PA VSS plate_driver_n
+XD3P CLK PA VBB plate_driver_p
 
 * Cross-coupled pair
 XN N1 N2 VOUT VSS booster_n

@@ -1,31 +1,26 @@
 * Non-overlap clock generator, pull-down half
-.subckt nonoverlap_n CLK CLKB A1 A2 P1 P1B P2 P2B D1 F1 D2 F2 VSS
-XCLKB CLKB CLK VSS nonoverlap_inv_n
+.subckt nonoverlap_n CLK CLKB A1 A2 P1 P1B P1S P2 P2B P2S VSS
 
-* NAND gates, clock input at the rail
-XA1 A1 CLK F2 VSS nonoverlap_nand_n
-XA2 A2 CLKB F1 VSS nonoverlap_nand_n
+* Clock inverter
+XC CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 
-* Phase inverters
-XP1 P1 A1 VSS nonoverlap_inv_n
-XP1B P1B P1 VSS nonoverlap_inv_n
-XP2 P2 A2 VSS nonoverlap_inv_n
-XP2B P2B P2 VSS nonoverlap_inv_n
+* NAND stacks, the fed-back or clock-complement input at the rail
+XA1F S1 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XA1C A1 CLK S1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XA2C S2 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XA2F A2 P1B S2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 
-* Delay chains
-XD1 D1 P1B VSS nonoverlap_inv_n
-XF1 F1 D1 VSS nonoverlap_inv_n
-XD2 D2 P2B VSS nonoverlap_inv_n
-XF2 F2 D2 VSS nonoverlap_inv_n
-.ends
+* Loop inverters, two fingers for each phase and one for each complement
+XP1A P1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XP1B P1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XP1BA P1B P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XP2A P2 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XP2B P2 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XP2BA P2B P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 
-* Inverter pull-down
-.subckt nonoverlap_inv_n OUT IN VSS
-XM OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-.ends
-
-* NAND pull-down, input A at the rail and input B at the output
-.subckt nonoverlap_nand_n OUT A B VSS
-XA S A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-XB OUT B S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+* Trunk inverters, two fingers each
+XP1SA P1S A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XP1SB P1S A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XP2SA P2S A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XP2SB P2S A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 .ends

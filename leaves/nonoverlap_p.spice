@@ -1,31 +1,32 @@
 * Non-overlap clock generator, pull-up half
-.subckt nonoverlap_p CLK CLKB A1 A2 P1 P1B P2 P2B D1 F1 D2 F2 VBB
-XCLKB CLKB CLK VBB nonoverlap_inv_p
+.subckt nonoverlap_p CLK CLKB A1 A2 P1 P1B P1S P2 P2B P2S VBB
 
-* NAND gates
-XA1 A1 CLK F2 VBB nonoverlap_nand_p
-XA2 A2 CLKB F1 VBB nonoverlap_nand_p
+* Clock inverter
+XC CLKB CLK VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
 
-* Phase inverters
-XP1 P1 A1 VBB nonoverlap_inv_p
-XP1B P1B P1 VBB nonoverlap_inv_p
-XP2 P2 A2 VBB nonoverlap_inv_p
-XP2B P2B P2 VBB nonoverlap_inv_p
+* NAND pull-ups in parallel, two fingers on the clock input
+XA1F A1 P2B VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XA1C1 A1 CLK VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XA1C2 A1 CLK VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XA2C1 A2 CLKB VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XA2C2 A2 CLKB VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XA2F A2 P1B VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
 
-* Delay chains
-XD1 D1 P1B VBB nonoverlap_inv_p
-XF1 F1 D1 VBB nonoverlap_inv_p
-XD2 D2 P2B VBB nonoverlap_inv_p
-XF2 F2 D2 VBB nonoverlap_inv_p
-.ends
+* Loop inverters, which drive only the next stage and a level shifter
+XP11 P1 A1 VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP12 P1 A1 VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP1B1 P1B P1 VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP1B2 P1B P1 VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP1B3 P1B P1 VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP21 P2 A2 VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP22 P2 A2 VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP23 P2 A2 VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP2B1 P2B P2 VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP2B2 P2B P2 VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
 
-* Inverter pull-up
-.subckt nonoverlap_inv_p OUT IN VBB
-XM OUT IN VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
-.ends
-
-* NAND pull-up, two devices in parallel
-.subckt nonoverlap_nand_p OUT A B VBB
-XA OUT A VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
-XB OUT B VBB VBB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+* Trunk inverters in parallel with the loop's, for the long routes to S1's and S4's drivers
+XP1S1 P1S A1 VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP1S2 P1S A1 VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP2S1 P2S A2 VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP2S2 P2S A2 VBB VBB sky130_fd_pr__pfet_01v8 w=1 l=0.25
 .ends

@@ -10,8 +10,7 @@ namespace eval deadtime {
     variable deck [file join $root tests cases deadtime.sp]
     variable scratch [exec mktemp -d -t deadtime_test.XXXXXX]
     variable config signoff/leaves.toml
-    variable stages {chain p1b a2 p2 p2b a1 p1}
-    variable chain_nets {d1 f1 d2 f2}
+    variable stages {p1b a2 p2 p2b a1 p1}
     variable path_nets {a1 a2 p1 p1b p2 p2b}
     variable lowest 0.75
     variable highest 1.33
@@ -54,16 +53,15 @@ proc deadtime::stage_delays {text} {
 }
 
 # Add up the hand dead time of one clock edge from the stage delays
-# At the falling edge P1 falls, P1B rises, two chain stages pass it on, A2
-# falls and P2 rises. The rising edge takes the same path through the other
-# chain, which ends in A1 and P1.
+# At the falling edge P1 falls, P1B rises, A2 falls and P2 rises. The rising
+# edge takes the same path through the other phase: P2B, A1 and P1.
 proc deadtime::hand {delays edge} {
     switch -- $edge {
         fall { set path {p1b a2 p2} }
         rise { set path {p2b a1 p1} }
         default { error "deadtime: an edge is rise or fall, not $edge" }
     }
-    set total [expr {2 * [dict get $delays chain]}]
+    set total 0.0
     foreach stage $path {
         set total [expr {$total + [dict get $delays $stage]}]
     }
@@ -134,17 +132,10 @@ proc deadtime::wiring {text nets} {
     return $totals
 }
 
-# Turn the wiring into the hand deck's loads
-# Every chain stage gets the mean of the four chain nets, and every other
-# stage its own net.
+# Turn the wiring into the hand deck's loads, every stage its own net
 proc deadtime::loads {wiring} {
-    variable chain_nets
     variable path_nets
-    set sum 0.0
-    foreach net $chain_nets {
-        set sum [expr {$sum + [dict get $wiring $net]}]
-    }
-    set loads [dict create WIRE_CHAIN [format %.3ff [expr {$sum / [llength $chain_nets]}]]]
+    set loads [dict create]
     foreach net $path_nets {
         dict set loads WIRE_[string toupper $net] [format %.3ff [dict get $wiring $net]]
     }
@@ -235,7 +226,6 @@ proc deadtime::simulate {} {
     variable root
     variable scratch
     variable config
-    variable chain_nets
     variable path_nets
     if {![info exists ::env(PDK_ROOT)]} {
         error "deadtime: PDK_ROOT is not set"
@@ -254,7 +244,7 @@ proc deadtime::simulate {} {
         error "deadtime: signoff extract wrote no $path"
     }
     set channel [open $path r]
-    set wiring [deadtime::wiring [read $channel] [concat $chain_nets $path_nets]]
+    set wiring [deadtime::wiring [read $channel] $path_nets]
     close $channel
     deadtime::say "wiring in fF: [dict map {net value} $wiring {format %.2f $value}]"
 
@@ -283,7 +273,7 @@ namespace eval deadtime {
     foreach name {good bench netlist delays} {
         variable $name
     }
-    set good "Circuit: * stage delays\nWarning: Pscbe2 = -3.3e-09 is not positive.\nstage chain = 3.42\nstage p1b = 1.70\nstage a2 = 2.14\nstage p2 = 2.68\nstage p2b = 1.45\nstage a1 = 3.26\nstage p1 = 3.22\n"
+    set good "Circuit: * stage delays\nWarning: Pscbe2 = -3.3e-09 is not positive.\nstage p1b = 1.70\nstage a2 = 2.14\nstage p2 = 2.68\nstage p2b = 1.45\nstage a1 = 3.26\nstage p1 = 3.22\n"
     set bench "nonoverlap tt: clk_rise=5.0005e-06, p2_fall=5.0037e-06, dead_rise_ns=22.411, dead_fall_ns=21.449, iin_na=25.553\nNot a sign-off. Extracted netlists; runs in build/signoff/leaves.sim.nonoverlap/spec\n"
     set netlist "* nonoverlap_ring, extracted by Magic\n.subckt nonoverlap_ring CLK P1 VSS\nX0 f1 d1 x1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25\nCw0 CLK P1 1e-16\nCw1 f1 VSS 2.5e-15\nCw2 P1 f1 5e-16\n.ends nonoverlap_ring\n"
 
@@ -291,7 +281,7 @@ namespace eval deadtime {
 
     test deadtime-stages-1 {stage delays of a clean run} -body {
         stage_delays $good
-    } -result {chain 3.42 p1b 1.70 a2 2.14 p2 2.68 p2b 1.45 a1 3.26 p1 3.22}
+    } -result {p1b 1.70 a2 2.14 p2 2.68 p2b 1.45 a1 3.26 p1 3.22}
 
     test deadtime-stages-2 {a missing stage line fails} -body {
         stage_delays [string map {"stage a1 = 3.26\n" ""} $good]
@@ -302,8 +292,8 @@ namespace eval deadtime {
     } -returnCodes error -result {deadtime: unread delay 'nan' for stage p2}
 
     test deadtime-stages-4 {an empty delay fails} -body {
-        stage_delays [string map {"stage chain = 3.42" "stage chain = "} $good]
-    } -returnCodes error -result {deadtime: unread delay '' for stage chain}
+        stage_delays [string map {"stage a1 = 3.26" "stage a1 = "} $good]
+    } -returnCodes error -result {deadtime: unread delay '' for stage a1}
 
     test deadtime-stages-5 {a delay in text fails} -body {
         stage_delays [string map {"stage p1 = 3.22" "stage p1 = p1_rise"} $good]
@@ -322,15 +312,15 @@ namespace eval deadtime {
     } -returnCodes error -match glob -result {deadtime: ngspice reported an error: meas tran a1_fall*}
 
     test deadtime-stages-9 {a repeated stage line fails} -body {
-        stage_delays "${good}stage chain = 3.5\n"
-    } -returnCodes error -result {deadtime: 2 lines for stage chain, not one}
+        stage_delays "${good}stage p2b = 3.5\n"
+    } -returnCodes error -result {deadtime: 2 lines for stage p2b, not one}
 
     # Add up the hand dead times
 
-    test deadtime-hand-1 {each edge takes its own chain's stages} -body {
+    test deadtime-hand-1 {each edge takes its own phase's stages} -body {
         set delays [stage_delays $good]
         list [format %.2f [hand $delays fall]] [format %.2f [hand $delays rise]]
-    } -result {13.36 14.77}
+    } -result {6.52 7.93}
 
     test deadtime-hand-2 {an unknown edge fails} -body {
         hand [stage_delays $good] both
@@ -388,21 +378,21 @@ namespace eval deadtime {
         wiring [string map {2.5e-15 2.5f} $netlist] {f1}
     } -returnCodes error -result {deadtime: unread capacitance in 'Cw1 f1 VSS 2.5f'}
 
-    test deadtime-wiring-4 {the chain stages take the mean of the chain nets} -body {
-        set wiring {d1 2.0 f1 2.0 d2 3.0 f2 3.0 a1 15.0 a2 2.4 p1 2.0 p1b 2.8 p2 2.1 p2b 2.9}
+    test deadtime-wiring-4 {every stage takes its own net's wiring} -body {
+        set wiring {a1 15.0 a2 2.4 p1 2.0 p1b 2.8 p2 2.1 p2b 2.9}
         loads $wiring
-    } -result {WIRE_CHAIN 2.500f WIRE_A1 15.000f WIRE_A2 2.400f WIRE_P1 2.000f WIRE_P1B 2.800f WIRE_P2 2.100f WIRE_P2B 2.900f}
+    } -result {WIRE_A1 15.000f WIRE_A2 2.400f WIRE_P1 2.000f WIRE_P1B 2.800f WIRE_P2 2.100f WIRE_P2B 2.900f}
 
     test deadtime-deck-1 {the hand deck is filled in} -body {
-        set channel [open [write_deck [loads {d1 2 f1 2 d2 2 f2 2 a1 15 a2 2 p1 2 p1b 3 p2 2 p2b 3}]] r]
+        set channel [open [write_deck [loads {a1 15 a2 2 p1 2 p1b 3 p2 2 p2b 3}]] r]
         set text [read $channel]
         close $channel
         list [string match {\* ?*} [lindex [split $text \n] 0]] \
             [regexp -line {^\.lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt$} $text] \
-            [llength [regexp -all -line -inline {ad=\{da\} pd=\{dp\}} $text]] \
+            [llength [regexp -all -line -inline {w=1 l=0.25 ad=\{dpa\} pd=\{dpp\}} $text]] \
             [regexp -line {^CA1R a1r 0 15.000f$} $text] \
             [regexp -line {^set num_threads=1$} $text]
-    } -result {1 1 6 1 1}
+    } -result {1 1 19 1 1}
 
     # Judge the window
 
@@ -442,7 +432,7 @@ namespace eval deadtime {
             say [format "%-4s %.3f ns" $stage $value]
         }
         dict keys $delays
-    } -result {chain p1b a2 p2 p2b a1 p1}
+    } -result {p1b a2 p2 p2b a1 p1}
 
     foreach {edge name} {fall dead_fall_ns rise dead_rise_ns} {
         test deadtime-edge-$edge "the $edge dead time agrees with the sum of its stages" -body {

@@ -18,7 +18,7 @@ proc tiler::join_copies {instances port y} {
     return [tiler::trunk $points $y]
 }
 
-# Place the plate drivers as switch driver halves in two rings, and join their nets
+# Place the plate drivers as plate driver halves in two rings, and join their nets
 # From left to right the inverters make CLKB from CLK, PB from CLKB and PA
 # from CLK, so that PA's crossing is the nearest to a MIM array on the right
 # and PB's the next. CLK and CLKB run in metal3 over the two bands where the
@@ -29,7 +29,7 @@ proc tiler::join_copies {instances port y} {
 proc tiler::plate_drivers {x y {strength 1}} {
     tiler::check_count $strength "plate drivers need a strength"
     set band [tiler::height guard_ptap]
-    set pair [tiler::pair switch_driver_n switch_driver_p [expr {$x + $band}] [expr {$y + $band}] VSS VDRV \
+    set pair [tiler::pair plate_driver_n plate_driver_p [expr {$x + $band}] [expr {$y + $band}] VSS VDRV \
         [expr {1 + 2 * $strength}]]
     set lowers [dict get $pair lowers]
     set uppers [dict get $pair uppers]

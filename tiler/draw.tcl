@@ -3,6 +3,17 @@
 namespace eval draw {
     # Device column pitch, the width of one switch driver half
     variable pitch 1.16
+
+    # Height that a half's devices add above the narrowest device
+    # A half drawn in wider devices sets it to their rise, and every gate pad,
+    # track, pin and via point above the diffusion moves up with it.
+    variable lift 0.0
+}
+
+# Move a height above the diffusion up by the half's lift
+proc draw::up {y} {
+    variable lift
+    return [expr {$y + $lift}]
 }
 
 # Paint one rectangle given in microns
@@ -34,13 +45,19 @@ proc draw::source_rail {x0} {
 }
 
 # Put metal1 on a column's gate pad, up to a height for a wire above
-proc draw::gate_metal {x0 {top 1.27}} {
-    draw::rect mcon [expr {$x0 + 0.20}] 1.00 [expr {$x0 + 0.37}] 1.17
-    draw::rect metal1 [expr {$x0 + 0.14}] 0.90 [expr {$x0 + 0.59}] $top
+proc draw::gate_metal {x0 {top ""}} {
+    if {$top eq ""} {
+        set top [draw::up 1.27]
+    }
+    draw::rect mcon [expr {$x0 + 0.20}] [draw::up 1.00] [expr {$x0 + 0.37}] [draw::up 1.17]
+    draw::rect metal1 [expr {$x0 + 0.14}] [draw::up 0.90] [expr {$x0 + 0.59}] $top
 }
 
 # Run a column's drain up in metal1 to a height, with room for a via at its top
-proc draw::drain_metal {x0 {top 1.70}} {
+proc draw::drain_metal {x0 {top ""}} {
+    if {$top eq ""} {
+        set top [draw::up 1.70]
+    }
     draw::rect mcon [expr {$x0 + 0.76}] 0.465 [expr {$x0 + 0.93}] 0.635
     draw::rect metal1 [expr {$x0 + 0.73}] 0.405 [expr {$x0 + 0.96}] $top
 }
@@ -51,7 +68,12 @@ proc draw::drain_li {x0 top} {
 }
 
 proc draw::gate_li {x0 top} {
-    draw::rect li [expr {$x0 + 0.20}] 0.92 [expr {$x0 + 0.37}] $top
+    draw::rect li [expr {$x0 + 0.20}] [draw::up 0.92] [expr {$x0 + 0.37}] $top
+}
+
+# Join the gate pads of the columns from x0 to x1 in li, for devices in parallel
+proc draw::gate_bar {x0 x1} {
+    draw::rect li [expr {$x0 + 0.20}] [draw::up 0.92] [expr {$x1 + 0.37}] [draw::up 1.25]
 }
 
 # Join a column's drain to the next column's source in li, for devices in series
@@ -68,11 +90,11 @@ proc draw::rail {name width} {
 
 # Label a column's gate pad or drain top as a port, where the tiler puts its via
 proc draw::gate_pin {name x0} {
-    draw::pin $name metal1 [expr {$x0 + 0.14}] 0.90 [expr {$x0 + 0.59}] 1.27
+    draw::pin $name metal1 [expr {$x0 + 0.14}] [draw::up 0.90] [expr {$x0 + 0.59}] [draw::up 1.27]
 }
 
 proc draw::drain_pin {name x0} {
-    draw::pin $name metal1 [expr {$x0 + 0.73}] 1.44 [expr {$x0 + 0.96}] 1.70
+    draw::pin $name metal1 [expr {$x0 + 0.73}] [draw::up 1.44] [expr {$x0 + 0.96}] [draw::up 1.70]
 }
 
 # Draw one device of L 0.25 um and W 0.42 um or more in the column at x0
@@ -118,11 +140,11 @@ namespace eval draw {
 }
 
 # Draw devices in series from the column at x0, the first source strapped to the rail
-proc draw::stack {kind x0 count} {
+proc draw::stack {kind x0 count {width 0.42}} {
     variable pitch
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {$x0 + $i * $pitch}]
-        draw::device $kind $x
+        draw::device $kind $x $width
         if {$i < $count - 1} {
             draw::series_li $x
         }
@@ -133,37 +155,38 @@ proc draw::stack {kind x0 count} {
 # Join a column's drain to the next column's gate pad in li, under the track
 proc draw::next_gate_li {x0} {
     variable pitch
-    draw::rect li [expr {$x0 + 0.76}] 0.385 [expr {$x0 + 0.93}] 1.25
-    draw::rect li [expr {$x0 + 0.76}] 0.92 [expr {$x0 + $pitch + 0.37}] 1.25
+    draw::rect li [expr {$x0 + 0.76}] 0.385 [expr {$x0 + 0.93}] [draw::up 1.25]
+    draw::rect li [expr {$x0 + 0.76}] [draw::up 0.92] [expr {$x0 + $pitch + 0.37}] [draw::up 1.25]
 }
 
 # Join a column's drain to a later column's gate along the li track
 proc draw::drain_to_gate {from to} {
     variable track
-    set top [expr {$track + 0.17}]
+    set bottom [draw::up $track]
+    set top [expr {$bottom + 0.17}]
     draw::drain_li $from $top
     draw::gate_li $to $top
-    draw::rect li [expr {$from + 0.76}] $track [expr {$to + 0.37}] $top
+    draw::rect li [expr {$from + 0.76}] $bottom [expr {$to + 0.37}] $top
 }
 
 # Raise a column's gate in a narrow metal1 riser
 # The riser keeps to the source side, clear of a via on the same column's drain.
 proc draw::gate_riser {x0 top} {
     draw::gate_metal $x0
-    draw::rect metal1 [expr {$x0 + 0.14}] 0.90 [expr {$x0 + 0.37}] $top
+    draw::rect metal1 [expr {$x0 + 0.14}] [draw::up 0.90] [expr {$x0 + 0.37}] $top
 }
 
 # Join two columns' drains in metal1 at the height of the drain pin
 proc draw::drain_bar {x0 x1} {
-    draw::rect metal1 [expr {$x0 + 0.73}] 1.44 [expr {$x1 + 0.96}] 1.70
+    draw::rect metal1 [expr {$x0 + 0.73}] [draw::up 1.44] [expr {$x1 + 0.96}] [draw::up 1.70]
 }
 
 # Label a port on a pad at the top of a column's gate riser
 # A crossing's via lands here rather than on the gate pad, which may hold a via of the leaf's own.
 proc draw::riser_pin {name x0} {
-    draw::gate_riser $x0 1.70
-    draw::rect metal1 [expr {$x0 + 0.095}] 1.44 [expr {$x0 + 0.415}] 1.70
-    draw::pin $name metal1 [expr {$x0 + 0.095}] 1.44 [expr {$x0 + 0.415}] 1.70
+    draw::gate_riser $x0 [draw::up 1.70]
+    draw::rect metal1 [expr {$x0 + 0.095}] [draw::up 1.44] [expr {$x0 + 0.415}] [draw::up 1.70]
+    draw::pin $name metal1 [expr {$x0 + 0.095}] [draw::up 1.44] [expr {$x0 + 0.415}] [draw::up 1.70]
 }
 
 # Put the tiler's via from metal1 to metal2 on a point given in microns
@@ -173,11 +196,11 @@ proc draw::via1 {x y} {
 
 # Give the centres of a column's gate pin and drain pin, where vias go
 proc draw::gate_point {x0} {
-    return [list [expr {$x0 + 0.365}] 1.085]
+    return [list [expr {$x0 + 0.365}] [draw::up 1.085]]
 }
 
 proc draw::drain_point {x0} {
-    return [list [expr {$x0 + 0.845}] 1.57]
+    return [list [expr {$x0 + 0.845}] [draw::up 1.57]]
 }
 
 # Run a metal2 wire of the least width from one point to another through a height
@@ -192,43 +215,86 @@ proc draw::wire {from to y} {
     draw::rect metal2 [expr {$x2 - $half}] [expr {min($y2, $y)}] [expr {$x2 + $half}] [expr {max($y2, $y) + 2 * $half}]
 }
 
-# Wire one half of the non-overlap generator, the same in both halves
-# Columns: 0 P1, 1 P1B, 2 D1, 3 F1, 4 CLKB, 5-6 A2, 7 P2, 8 P2B, 9 D2,
-# 10 F2, 11-12 A1, in ring order, so that only A1 runs the whole length back
-# to P1. The two metal2 wires run at the given heights, clear of the
-# crossings, which leave each half on the side towards the other.
-proc draw::nonoverlap_wiring {rail a1_height clk_height} {
+# Give the left edge of a device column
+proc draw::column {index} {
     variable pitch
-    set outputs {P1 0 P1B 1 D1 2 F1 3 CLKB 4 A2 6 P2 7 P2B 8 D2 9 F2 10 A1 12}
+    return [expr {$index * $pitch}]
+}
 
-    # Bring every output to its crossing
-    foreach {net index} $outputs {
-        draw::drain_metal [expr {$index * $pitch}]
+# Draw one half of the non-overlap generator
+# Columns: 0 A1's P2B input, 1-2 A1's CLK input, 3-4 P1S, 5-6 P1, 7-9 P1B,
+# 10 CLKB, 11-12 A2's CLKB input, 13 A2's P1B input, 14-15 P2S, 16-18 P2,
+# 19-20 P2B. The p half fills every column with a pull-up of W 1.0 um, and each
+# NAND's pull-ups are in parallel. The n half holds fewer devices of W 0.42 um
+# in the same columns, each NAND as a stack whose P2B or CLKB device sits at
+# the rail. P1S and P2S share their gates with P1 and P2 but drive only the
+# long trunks, so the loop's own nets stay short. Each stage drives the next
+# one's gates in li, along the track where columns lie between. P2B runs back
+# to A1 and CLK to both of its gates in metal2, P2B's wire outside CLK's, at the
+# given heights, clear of the crossings, which leave each half on the side
+# towards the other.
+proc draw::nonoverlap_half {kind rail p2b_height clk_height} {
+    variable lift
+    namespace path ::draw
+    if {$kind eq "p"} {
+        set lift 0.58
+        for {set index 0} {$index < 21} {incr index} {
+            draw::stack p [column $index] 1 1.0
+        }
+        set outputs {{0 1 2} {3 4} {5 6} {7 8 9} {10} {11 12 13} {14 15} {16 17 18} {19 20}}
+        set gates {{1 2} {3 6} {7 9} {11 12} {14 18} {19 20}}
+        set adjacent {2 6 10 13 18}
+        set tracks {{9 13}}
+    } else {
+        set lift 0.0
+        draw::stack n [column 0] 2
+        draw::stack n [column 11] 2
+        foreach index {3 4 5 6 7 10 14 15 16 17 19} {
+            draw::stack n [column $index] 1
+        }
+        set outputs {{1} {3 4} {5 6} {7} {10} {12} {14 15} {16 17} {19}}
+        set gates {{3 6} {14 17}}
+        set adjacent {6 10}
+        set tracks {{1 3} {7 12} {12 14} {17 19}}
     }
 
-    # Drive the next column's gate under the track
-    foreach index {0 1 2 4 6 7 8 9} {
-        draw::next_gate_li [expr {$index * $pitch}]
+    # Join each stage's drains and bring them to its crossing
+    foreach stage $outputs {
+        foreach index $stage {
+            draw::drain_metal [column $index]
+        }
+        if {[llength $stage] > 1} {
+            draw::drain_bar [column [lindex $stage 0]] [column [lindex $stage end]]
+        }
     }
 
-    # Feed each chain's end to its NAND along the track
-    foreach {from to} {3 6 10 12} {
-        draw::drain_to_gate [expr {$from * $pitch}] [expr {$to * $pitch}]
+    # Join the gates of devices in parallel
+    foreach pair $gates {
+        draw::gate_bar [column [lindex $pair 0]] [column [lindex $pair 1]]
     }
 
-    # Run A1 back to P1 and CLK to both its gates in metal2
-    foreach index {0 4 11} {
-        draw::gate_metal [expr {$index * $pitch}]
-        draw::via1 {*}[draw::gate_point [expr {$index * $pitch}]]
+    # Drive each next stage's gates, under the track or along it
+    foreach index $adjacent {
+        draw::next_gate_li [column $index]
     }
-    draw::via1 {*}[draw::drain_point [expr {12 * $pitch}]]
-    draw::wire [draw::gate_point 0] [draw::drain_point [expr {12 * $pitch}]] $a1_height
-    draw::wire [draw::gate_point [expr {4 * $pitch}]] [draw::gate_point [expr {11 * $pitch}]] $clk_height
+    foreach pair $tracks {
+        draw::drain_to_gate [column [lindex $pair 0]] [column [lindex $pair 1]]
+    }
+
+    # Run P2B back to A1 and CLK to both its gates in metal2
+    foreach index {0 1 10} {
+        draw::gate_metal [column $index]
+        draw::via1 {*}[draw::gate_point [column $index]]
+    }
+    draw::via1 {*}[draw::drain_point [column 19]]
+    draw::wire [draw::gate_point 0] [draw::drain_point [column 19]] [draw::up $p2b_height]
+    draw::wire [draw::gate_point [column 1]] [draw::gate_point [column 10]] [draw::up $clk_height]
 
     # Label the ports
-    draw::rail $rail [expr {13 * $pitch}]
-    draw::riser_pin CLK [expr {11 * $pitch}]
-    foreach {net index} $outputs {
-        draw::drain_pin $net [expr {$index * $pitch}]
+    draw::rail $rail [column 21]
+    draw::riser_pin CLK [column 10]
+    foreach {net index} {A1 1 P1S 3 P1 5 P1B 7 CLKB 10 A2 12 P2S 14 P2 16 P2B 19} {
+        draw::drain_pin $net [column $index]
     }
+    set lift 0.0
 }

@@ -44,16 +44,24 @@ proc tiler::switch_column {kind fingers x y {align left} {drivers ""}} {
     tiler::leaf $leaf
     tiler::leaf $driver
 
-    # Check that every driver output lands under the row
+    # Check that the driver outputs land under the row
+    # Drivers aligned left may run on past the row's right end, because the
+    # output trunk joins them to the ones whose li meets the gate rail.
     set row_width [expr {$fingers * [tiler::width $leaf]}]
     set drivers_width [expr {$drivers * [tiler::width $driver]}]
     lassign [lrange [tiler::leafport $driver OUT] 1 end] ox1 oy1 ox2 oy2
     switch -- $align {
-        left { set dx 0 }
-        right { set dx [expr {$row_width - $drivers_width}] }
+        left {
+            set dx 0
+            set under 1
+        }
+        right {
+            set dx [expr {$row_width - $drivers_width}]
+            set under $drivers
+        }
         default { error "tiler: drivers align left or right, not $align" }
     }
-    set last_out [expr {$dx + ($drivers - 1) * [tiler::width $driver] + $ox2}]
+    set last_out [expr {$dx + ($under - 1) * [tiler::width $driver] + $ox2}]
     if {$dx + $ox1 < 0 || $last_out > $row_width} {
         error "tiler: $drivers drivers do not fit under $fingers fingers"
     }

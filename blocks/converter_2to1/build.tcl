@@ -4,8 +4,9 @@ tiler::begin converter_2to1
 # Counts
 set switch_fingers 10
 set s1_fingers 2
+set s1_drivers 6
+set s4_drivers 2
 set replica_fingers [expr {2 * $s1_fingers}]
-set plate_strength 3
 set booster_pairs 2
 set array_columns 6
 set array_nets [concat {{N1 PA} {N2 PB}} [lrepeat 11 {BOT TOP}] {{VOUT VBOOST}} [lrepeat 4 {VOUT VSS}]]
@@ -29,6 +30,13 @@ proc rail {group port offset} {
     return [list [expr {$x1 + [tiler::um $offset]}] [expr {($y1 + $y2) / 2}] metal1]
 }
 
+# Point on a p switch finger's source strap, which climbs the finger's left edge from its source rail
+# S1's output trunk runs over the whole source rail, so VBB lands on the strap above it.
+proc source_strap {group index height} {
+    lassign [tiler::pin [lindex [dict get $group column fingers] $index] S] layer x1 y1 x2 y2
+    return [list [expr {$x1 + [tiler::um 0.265]}] [expr {$y1 + [tiler::um $height]}] metal1]
+}
+
 proc side {ring index fraction} {
     return [along [lindex [dict get $ring met1] $index] $fraction]
 }
@@ -46,20 +54,24 @@ proc at {instance port {layer metal2}} {
 # Give each switch a slot as wide as a switch of ten fingers, so that fewer fingers move nothing else
 set slot [expr {10 * [tiler::width switch_n_finger] + [tiler::width switch_driver_p] + 5 * $band + $gap}]
 
-# Place the power stage and the booster pair in the lower row, each beside the array side that it reaches
+# Place the power stage in the lower row, each switch beside the array side that it reaches
 set x [tiler::um 1.0]
 set s3 [tiler::switch_group n $switch_fingers $x 0]
-set s1 [tiler::switch_group p $s1_fingers [expr {$x + $slot}] 0 $s1_fingers]
+set s1 [tiler::switch_group p $s1_fingers [expr {$x + $slot}] 0 $s1_drivers]
 set x [expr {[lindex [dict get $s1 box] 2] + $gap}]
 set s2 [tiler::switch_group n $switch_fingers $x 0]
-set s4 [tiler::switch_group n $switch_fingers [expr {$x + $slot}] 0]
-set booster [tiler::booster_pair [expr {$x + 2 * $slot}] 0 $booster_pairs]
-set lower [tiler::extent [list [dict get $s3 box] [dict get $s1 box] [dict get $s2 box] [dict get $s4 box] [dict get $booster box]]]
+set s4 [tiler::switch_group n $switch_fingers [expr {$x + $slot}] 0 $s4_drivers]
+
+# Place S4's input inverter beside its drivers, so that the P2S trunk's falling edge turns S4 off
+# Its two pull-ups must lift Q4 before S2 turns on, over mismatch at ss -40 C, so it is a plate driver.
+set q4 [tiler::pair plate_driver_n plate_driver_p [expr {max($x + 2 * $slot, [lindex [dict get $s4 box] 2] + $gap) + $band}] $band VSS VDRV]
+set q4_box [tiler::extent [list [dict get $q4 nring outer] [dict get $q4 pring outer]]]
+set lower [tiler::extent [list [dict get $s3 box] [dict get $s1 box] [dict get $s2 box] [dict get $s4 box] $q4_box]]
 
 # Set the channel of trunks above it, one trunk per net
 # Nets of the lower row sit at the bottom and nets of the upper row at the top, so that risers from the two rows seldom pass one another.
-set trunks {N2 VOUT TOP BOT N1 VSS VBB P1 P2B L3 CLK VBOOST PA L2 P1B P2 PB}
-set pitch [tiler::um 0.8]
+set trunks {VOUT TOP BOT VSS VBB VBOOST P1S P2S L3 CLK PA L2 PB N1 N2}
+set pitch [tiler::um 0.715]
 set base [expr {[lindex $lower 3] + [tiler::um 1.2]}]
 set level [dict create]
 foreach net $trunks {
@@ -67,10 +79,10 @@ foreach net $trunks {
     incr base $pitch
 }
 
-# Place the clock path in the upper row: plate drivers, non-overlap generator, level shifters and the stopped-clock sink
+# Place the clock path in the upper row: plate drivers, non-overlap generator, level shifters, the stopped-clock sink and the booster pair
 set y [expr {$base + [tiler::um 0.6]}]
 set x [tiler::um 1.0]
-set plates [tiler::plate_drivers $x $y $plate_strength]
+set plates [tiler::plate_drivers $x $y]
 set x [expr {[lindex [dict get $plates box] 2] + $gap}]
 set nonoverlap [tiler::pair nonoverlap_n nonoverlap_p [expr {$x + $band}] [expr {$y + $band}] VSS VBB]
 set box [tiler::extent [list [dict get $nonoverlap nring outer] [dict get $nonoverlap pring outer]]]
@@ -78,7 +90,8 @@ set x [expr {[lindex $box 2] + $gap}]
 set shifters [tiler::pair level_shifter_n level_shifter_p [expr {$x + $band}] [expr {$y + $band}] VSS VBOOST 2]
 set box [tiler::extent [list [dict get $shifters nring outer] [dict get $shifters pring outer]]]
 set replica [tiler::replica_group $replica_fingers [expr {[lindex $box 2] + $gap}] $y]
-set upper [tiler::extent [list [dict get $plates box] $box [dict get $replica box]]]
+set booster [tiler::booster_pair [expr {[lindex [dict get $replica box] 2] + $gap}] $y $booster_pairs]
+set upper [tiler::extent [list [dict get $plates box] $box [dict get $replica box] [dict get $booster box]]]
 set strip [tiler::extent [list $lower $upper]]
 
 # Place the MIM array above, wide enough to leave the climbing routes beside the strip
@@ -108,21 +121,49 @@ dict set pins VOUT [list [rail $s3 D 0.9] [rail $s2 D 0.9] \
     [along [tiler::pin [dict get $booster lower] VOUT] 0.07] [side [dict get $replica ring] 0 0.2]]
 dict set pins VSS [list [side [dict get $s3 nring] 1 0.9] [side [dict get $s2 nring] 1 0.9] [rail $s4 S 0.2] \
     [side [dict get $s4 nring] 1 0.9] [side [dict get $s1 nring] 0 0.9] [side [dict get $booster nring] 2 0.02] \
-    [side [dict get $plates nring] 0 0.9] [side [dict get $nonoverlap nring] 0 0.02] [side [dict get $shifters nring] 0 0.99] \
+    [side [dict get $q4 nring] 3 0.85] [side [dict get $plates nring] 0 0.9] [side [dict get $nonoverlap nring] 0 0.02] [side [dict get $shifters nring] 0 0.99] \
     [along [tiler::pin [lindex [dict get $replica row] end] D] 0.8]]
-dict set pins VBB [list [side [dict get $s1 pring] 2 0.9] [rail $s1 S 3.0] [side [dict get $s4 pring] 2 0.9] \
-    [side [dict get $plates pring] 2 0.02] [side [dict get $nonoverlap pring] 0 0.98]]
+dict set pins VBB [list [side [dict get $s1 pring] 2 0.9] [source_strap $s1 1 2.0] [side [dict get $s4 pring] 2 0.95] [side [dict get $q4 pring] 2 0.9] \
+    [side [dict get $plates pring] 2 0.02] [side [dict get $nonoverlap pring] 2 0.1]]
 dict set pins VBOOST [list [side [dict get $s3 pring] 2 0.9] [side [dict get $s2 pring] 2 0.9] \
     [side [dict get $shifters pring] 2 0.52] [side [dict get $booster pring] 2 0.95]]
 dict set pins CLK [list [at $non CLK] [at [lindex [dict get $plates lowers] 0] IN]]
 dict set pins PA [list [list {*}[dict get $plates PA] metal2]]
 dict set pins PB [list [list {*}[dict get $plates PB] metal2]]
-dict set pins P1 [list [at $non P1] [at [lindex $ls 0] INB] [switch_input $s1 0]]
-dict set pins P1B [list [at $non P1B] [at [lindex $ls 0] IN]]
-dict set pins P2 [list [at $non P2] [at [lindex $ls 1] INB]]
-dict set pins P2B [list [at $non P2B] [at [lindex $ls 1] IN] [switch_input $s4 1]]
+dict set pins P1S [list [at $non P1S] [switch_input $s1 0]]
+dict set pins P2S [list [at $non P2S] [at [dict get $q4 upper] IN]]
 dict set pins L2 [list [at [lindex $ls 0] OUT] [switch_input $s2 1]]
 dict set pins L3 [list [at [lindex $ls 1] OUT] [switch_input $s3 1]]
+
+# Run the phases straight across to the level shifters in metal3
+# Each wire lands on the metal2 crossings of the generator and of its shifter,
+# over the ring bands between their halves, so the loop nets stay off the channel.
+# Heights are above the shifters' lower pins.
+set lsu [dict get $shifters uppers]
+set nonu [dict get $nonoverlap upper]
+set base_y [lindex [tiler::via_point [lindex $ls 0] IN] 1]
+foreach {net shifter port height} {P1 0 INB 1.25 P1B 0 IN 1.87 P2 1 INB 2.49 P2B 1 IN 3.11} {
+    set y [expr {$base_y + [tiler::um $height]}]
+    set ends {}
+    foreach lower [list $non [lindex $ls $shifter]] upper [list $nonu [lindex $lsu $shifter]] name [list $net $port] {
+        lassign [tiler::via_point $lower $name] x low
+        lassign [tiler::via_point $upper $name] x high
+        if {$y < $low + [tiler::um 0.4] || $y > $high - [tiler::um 0.27]} {
+            error "converter_2to1: the $net wire at $height um misses the crossing of $name"
+        }
+        tiler::via metal2 $x $y
+        lappend ends $x
+    }
+    tiler::strap metal3 [list [lindex $ends 0] $y [lindex $ends 1] $y]
+}
+
+# Run Q4 from its inverter along S4's input trunk, under the channel
+lassign [dict get $s4 input] ix1 ix2 iy
+lassign [tiler::via_point [dict get $q4 upper] OUT] qx qy
+tiler::via metal1 $qx $qy
+tiler::strap metal2 [list $qx $qy $qx $iy]
+tiler::via metal2 $qx $iy
+tiler::strap metal3 [list $ix2 $iy $qx $iy]
 
 # Run every net's trunk, out to its column beside the array where it has one
 foreach net $trunks {

@@ -2,8 +2,8 @@
 .subckt converter_2to1 VBB VSS CLK VOUT
 
 * Non-overlap clock generator on VBB
-XNON CLK CLKB A1 A2 P1 P1B P2 P2B D1 F1 D2 F2 VSS nonoverlap_n
-XPON CLK CLKB A1 A2 P1 P1B P2 P2B D1 F1 D2 F2 VBB nonoverlap_p
+XNON CLK CLKB A1 A2 P1 P1B P1S P2 P2B P2S VSS nonoverlap_n
+XPON CLK CLKB A1 A2 P1 P1B P1S P2 P2B P2S VBB nonoverlap_p
 
 * Level shifters into the VBOOST domain, each fed the complement of its phase
 XLS2N P1B P1 X2 X2B L2 VSS level_shifter_n
@@ -11,11 +11,19 @@ XLS2P P1B P1 X2 X2B L2 VBOOST level_shifter_p
 XLS3N P2B P2 X3 X3B L3 VSS level_shifter_n
 XLS3P P2B P2 X3 X3B L3 VBOOST level_shifter_p
 
-* S1, VBB to TOP in phase 1, a driver for each finger on VBB
-XD1N1 P1 G1 VSS switch_driver_n
-XD1N2 P1 G1 VSS switch_driver_n
-XD1P1 P1 G1 VBB switch_driver_p
-XD1P2 P1 G1 VBB switch_driver_p
+* S1, VBB to TOP in phase 1, six drivers on VBB fed from the generator's P1S trunk
+XD1N1 P1S G1 VSS switch_driver_n
+XD1N2 P1S G1 VSS switch_driver_n
+XD1N3 P1S G1 VSS switch_driver_n
+XD1N4 P1S G1 VSS switch_driver_n
+XD1N5 P1S G1 VSS switch_driver_n
+XD1N6 P1S G1 VSS switch_driver_n
+XD1P1 P1S G1 VBB switch_driver_p
+XD1P2 P1S G1 VBB switch_driver_p
+XD1P3 P1S G1 VBB switch_driver_p
+XD1P4 P1S G1 VBB switch_driver_p
+XD1P5 P1S G1 VBB switch_driver_p
+XD1P6 P1S G1 VBB switch_driver_p
 XS1F1 VBB G1 TOP VBB switch_p_finger
 XS1F2 VBB G1 TOP VBB switch_p_finger
 
@@ -47,9 +55,14 @@ XS3F8 TOP G3 VOUT VSS switch_n_finger
 XS3F9 TOP G3 VOUT VSS switch_n_finger
 XS3F10 TOP G3 VOUT VSS switch_n_finger
 
-* S4, BOT to VSS in phase 2, driver on VBB
-XD4N P2B G4 VSS switch_driver_n
-XD4P P2B G4 VBB switch_driver_p
+* S4, BOT to VSS in phase 2: an inverter of two pull-ups beside it turns the P2S trunk into Q4,
+* so that a falling trunk edge turns S4 off, and two drivers on VBB
+XQ4N P2S Q4 VSS plate_driver_n
+XQ4P P2S Q4 VBB plate_driver_p
+XD4N1 Q4 G4 VSS switch_driver_n
+XD4N2 Q4 G4 VSS switch_driver_n
+XD4P1 Q4 G4 VBB switch_driver_p
+XD4P2 Q4 G4 VBB switch_driver_p
 XS4F1 VSS G4 BOT VSS switch_n_finger
 XS4F2 VSS G4 BOT VSS switch_n_finger
 XS4F3 VSS G4 BOT VSS switch_n_finger
@@ -62,20 +75,12 @@ XS4F9 VSS G4 BOT VSS switch_n_finger
 XS4F10 VSS G4 BOT VSS switch_n_finger
 
 * Gate booster: plate drivers, cross-coupled pairs and flying capacitors
-XBD1N CLK BCLKB VSS switch_driver_n
-XBD1P CLK BCLKB VBB switch_driver_p
-XBD2N1 BCLKB PB VSS switch_driver_n
-XBD2P1 BCLKB PB VBB switch_driver_p
-XBD2N2 BCLKB PB VSS switch_driver_n
-XBD2P2 BCLKB PB VBB switch_driver_p
-XBD2N3 BCLKB PB VSS switch_driver_n
-XBD2P3 BCLKB PB VBB switch_driver_p
-XBD3N1 CLK PA VSS switch_driver_n
-XBD3P1 CLK PA VBB switch_driver_p
-XBD3N2 CLK PA VSS switch_driver_n
-XBD3P2 CLK PA VBB switch_driver_p
-XBD3N3 CLK PA VSS switch_driver_n
-XBD3P3 CLK PA VBB switch_driver_p
+XBD1N CLK BCLKB VSS plate_driver_n
+XBD1P CLK BCLKB VBB plate_driver_p
+XBD2N BCLKB PB VSS plate_driver_n
+XBD2P BCLKB PB VBB plate_driver_p
+XBD3N CLK PA VSS plate_driver_n
+XBD3P CLK PA VBB plate_driver_p
 XBN1 N1 N2 VOUT VSS booster_n
 XBN2 N1 N2 VOUT VSS booster_n
 XBP1 N1 N2 VBOOST booster_p

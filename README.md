@@ -40,7 +40,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 | switch_n_finger | one nfet_01v8_lvt finger, W 0.42 um, L 0.35 um |
 | switch_p_finger | one pfet_01v8_lvt finger, W 4.2 um, L 1 um |
 | switch_driver_n, switch_driver_p | the two halves of the gate driver, nfet_01v8 and pfet_01v8 at W 0.42 um, L 0.25 um |
-| nonoverlap_n, nonoverlap_p | the two halves of the non-overlap clock generator, nfet_01v8 and pfet_01v8 at W 0.42 um, L 0.25 um |
+| plate_driver_n, plate_driver_p | the two halves of an inverter with a strong pull-up: one nfet_01v8 and two pfet_01v8 in parallel, each W 0.42 um, L 0.25 um |
+| nonoverlap_n, nonoverlap_p | the two halves of the non-overlap clock generator, nfet_01v8 at W 0.42 um and pfet_01v8 at W 1.0 um, L 0.25 um |
 | level_shifter_n, level_shifter_p | the two halves of the VBB to VBOOST level shifter, nfet_01v8 and pfet_01v8 at W 0.42 um, L 0.25 um |
 | booster_n, booster_p | the two halves of the gate booster's cross-coupled pair, nfet_01v8 at W 0.84 um and pfet_01v8 at W 0.42 um, L 0.25 um |
 | mim_unit | one cap_mim_m3_1 unit of 10 um by 10 um, plates joined only along a row |
@@ -61,7 +62,7 @@ A switch is tiled as a column. Its fingers form a row, and one driver per ten fi
 | switch_tg_ring | a transmission gate of ten n fingers and one p finger, whose p half is driven from the n half's gate |
 | nonoverlap_ring | the non-overlap generator, its n half in a p-tap ring and its p half in an n-tap ring on VBB |
 | level_shifter_ring | the level shifter, its pull-up half in an n-tap ring on VBOOST |
-| booster_ring | the gate booster: three plate drivers, the cross-coupled pair and a 3 by 3 MIM array |
+| booster_ring | the gate booster: three plate-driver inverters, the cross-coupled pair and a 3 by 3 MIM array |
 | replica_ring | the stopped-clock sink, two switch_p fingers held off with gate, source and well on VOUT |
 | mim_array | three rows of three mim_units, strapped to TOP and BOT, inside a ring of mim_dummy strips |
 
