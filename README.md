@@ -40,7 +40,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 | switch_n_finger | one nfet_01v8_lvt finger, W 0.42 um, L 0.35 um |
 | switch_p_finger | one pfet_01v8_lvt finger, W 4.2 um, L 1 um |
 | switch_driver_n, switch_driver_p | the two halves of the gate driver, nfet_01v8 and pfet_01v8 at W 0.42 um, L 0.25 um |
-| plate_driver_n, plate_driver_p | the two halves of an inverter with a strong pull-up: one nfet_01v8 and two pfet_01v8 in parallel, each W 0.42 um, L 0.25 um |
+| plate_driver_n, plate_driver_p | the two halves of an inverter with a strong pull-up: one nfet_01v8 of W 0.42 um and two pfet_01v8 of W 0.84 um in parallel, L 0.25 um |
 | nonoverlap_n, nonoverlap_p | the two halves of the non-overlap clock generator, nfet_01v8 at W 0.42 um and pfet_01v8 at W 1.0 um, L 0.25 um |
 | level_shifter_n, level_shifter_p | the two halves of the VBB to VBOOST level shifter, nfet_01v8 and pfet_01v8 at W 0.42 um, L 0.25 um |
 | booster_n, booster_p | the two halves of the gate booster's cross-coupled pair, nfet_01v8 at W 0.84 um and pfet_01v8 at W 0.42 um, L 0.25 um |
