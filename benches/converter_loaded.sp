@@ -42,6 +42,30 @@ meas tran p2_rise when v(xdut.p2)=$&half rise=1 td=$&fall_edge
 let dead_rise_ns = (p1_rise - p2_fall)/1n
 let dead_fall_ns = (p2_rise - p1_fall)/1n
 
+* Take the least break-before-make gap of S1 and S3 and of S2 and S4, gates at half their swing
+let boost_half = vboost_avg/2
+meas tran g3_fall when v(xdut.g3)=$&boost_half fall=1 td=$&rise_edge
+meas tran g4_fall when v(xdut.g4)=$&half fall=1 td=$&rise_edge
+meas tran g1_fall when v(xdut.g1)=$&half fall=1 td=$&rise_edge
+meas tran g2_rise when v(xdut.g2)=$&boost_half rise=1 td=$&rise_edge
+meas tran g1_rise when v(xdut.g1)=$&half rise=1 td=$&fall_edge
+meas tran g2_fall when v(xdut.g2)=$&boost_half fall=1 td=$&fall_edge
+meas tran g3_rise when v(xdut.g3)=$&boost_half rise=1 td=$&fall_edge
+meas tran g4_rise when v(xdut.g4)=$&half rise=1 td=$&fall_edge
+let gap_min_ns = (g3_rise - g1_rise)/1n
+let gap = (g4_rise - g2_fall)/1n
+if gap < gap_min_ns
+  let gap_min_ns = gap
+end
+let gap = (g1_fall - g3_fall)/1n
+if gap < gap_min_ns
+  let gap_min_ns = gap
+end
+let gap = (g2_rise - g4_fall)/1n
+if gap < gap_min_ns
+  let gap_min_ns = gap
+end
+
 * Report currents as positive nA
 let efficiency_pct = 100*vout_avg*iload/(pvbb + pclk)
 let ripple_mv = (vout_max - vout_min)/1m
@@ -54,5 +78,6 @@ echo "vboost_v = $&vboost_avg"
 echo "iin_na = $&iin_na"
 echo "dead_rise_ns = $&dead_rise_ns"
 echo "dead_fall_ns = $&dead_fall_ns"
+echo "gap_min_ns = $&gap_min_ns"
 .endc
 .end

@@ -1,7 +1,7 @@
 2:1 converter
 =============
 
-The converter is a two-phase series-parallel switched-capacitor stage that makes VOUT, about half of VBB, from a 0.9 V to 1.1 V backup rail. In phase 1 the flying capacitor CFLY sits in series between VBB and VOUT, and in phase 2 it sits in parallel with the output capacitor COUT. The clock comes from outside, and the block needs no bias current. It is tiled by blocks/converter_2to1/build.tcl from the leaf library, and it is signed off on the netlist that Magic extracts from that layout. Every locked row of its specification is met at every corner and over the mismatch samples. The one open item is the project's own stopped-clock row ``stopped_output`` (see Stopping the clock).
+The converter is a two-phase series-parallel switched-capacitor stage that makes VOUT, about half of VBB, from a 0.9 V to 1.1 V backup rail. In phase 1 the flying capacitor CFLY sits in series between VBB and VOUT, and in phase 2 it sits in parallel with the output capacitor COUT. The clock comes from outside, and the block needs no bias current. It is tiled by blocks/converter_2to1/build.tcl from the leaf library, and it is signed off on the netlist that Magic extracts from that layout. Every locked row of its specification is met at every corner and over the mismatch samples. The one open item is the project's own stopped-clock row ``stopped_output`` (see Stopping the clock). The dead time at ss_cold misses the design review's 20 ns on the rising clock edge (see Heavy load over mismatch).
 
 Ports
 -----
@@ -25,7 +25,7 @@ Ports
      - output
      - VBB/2 less the drop across the output resistance
 
-VBOOST, TOP, BOT, the phase nets P1, P1B, P2 and P2B and the switch gates G1 to G4 are named in the schematic, so that you can probe them in a testbench, for example as ``v(xdut.vboost)``.
+VBOOST, TOP, BOT, the phase nets P1, P1B, P2 and P2B, the trunk nets P1S, P2S and Q4 and the switch gates G1 to G4 are named in the schematic, so that you can probe them in a testbench, for example as ``v(xdut.vboost)``.
 
 Operating conditions
 --------------------
@@ -51,11 +51,11 @@ Start the block at the nominal clock. A block started cold at 1 MHz never lifts 
 Specification
 -------------
 
-The table gives every row of signoff/converter_2to1.limits.toml and of the project's own rows in signoff/converter_2to1.toml at every corner, each figure followed by its margin to the limit. It comes from ``signoff run signoff/converter_2to1.toml`` at commit 88a45d8, on Magic's extracted netlist, and doc/spec_table.tcl writes it from that run's values table. Every figure of the rows that the run at commit f764438 also had is the same in both runs.
+The table gives every row of signoff/converter_2to1.limits.toml and of the project's own rows in signoff/converter_2to1.toml at every corner, each figure followed by its margin to the limit. It comes from ``taskset -c 0,1 signoff run signoff/converter_2to1.toml`` at commit fa861b6, on Magic's extracted netlist, which took 12 min 8 s on two cores, and doc/spec_table.tcl writes it from that run's values table.
 
 .. include:: converter_2to1_extracted.rst
 
-The DRC, LVS, extraction and lock checks pass, and so do all three planted faults (see Planted faults). Every locked row of the specification, and every row of the project's own but ``stopped_output``, is met at every corner. The least margins are:
+The DRC, LVS, extraction and lock checks pass, and so do all three planted faults (see Planted faults). Every locked row of the specification, and every row of the project's own but ``stopped_output``, is met at every corner. The least margins are below, with those of the first layout's run at commit 88a45d8 beside them.
 
 .. list-table::
    :header-rows: 1
@@ -63,57 +63,85 @@ The DRC, LVS, extraction and lock checks pass, and so do all three planted fault
    * - Row
      - Worst figure
      - Margin
+     - Margin before
    * - vout_unloaded
      - 0.4965 V at fs_hot
      - 6.5 mV
+     - 6.5 mV
    * - vout_loaded
-     - 0.4839 V at fs_hot
+     - 0.4840 V at fs_hot
+     - 24.0 mV
      - 23.9 mV
    * - vout_loaded_mismatch
-     - 0.4871 V, tt sample 3
+     - 0.4870 V, tt sample 1
+     - 27.1 mV
      - 27.1 mV
    * - vout_heavy
-     - 0.4643 V at ss_cold
+     - 0.4728 V at ss_cold
+     - 12.8 mV
      - 4.3 mV
+   * - vout_heavy_mismatch
+     - 0.4716 V, ss_cold sample 12
+     - 11.6 mV
+     - -8.7 mV
    * - efficiency_typical
-     - 61.50 % at tt
+     - 60.14 % at tt
+     - 5.1 points
      - 6.5 points
    * - efficiency_extreme
-     - 47.87 % at fs_hot
+     - 47.25 % at fs_hot
+     - 2.2 points
      - 2.9 points
    * - efficiency_mismatch
-     - 61.12 %, tt sample 2
+     - 60.08 %, tt sample 1
+     - 5.1 points
      - 6.1 points
    * - iin_unloaded
-     - 101.7 nA at fs_hot
+     - 105.0 nA at fs_hot
+     - 45.0 nA
      - 48.3 nA
    * - area
-     - 23,235 um\ :sup:`2`
+     - 22,970 um\ :sup:`2`
+     - 2,030 um\ :sup:`2`
      - 1,765 um\ :sup:`2`
    * - rout_slow_model
-     - 1.066 at tt
+     - 1.072 at ss_cold
+     - 0.078
      - 0.084
    * - rout_fast_model
-     - 0.921 at fs_hot
+     - 1.194 at ss_cold
+     - 0.136
      - 0.171
    * - vout_loaded_low_supply
-     - 0.4268 V at ss_cold, VBB 0.9 V
+     - 0.4327 V at ss_cold, VBB 0.9 V
+     - 18.7 mV
      - 12.8 mV
+   * - break_before_make
+     - 1.1 ns at ff_hot
+     - 1.1 ns
+     - new row
+   * - break_before_make_mismatch
+     - 10.0 ns, ss_cold sample 10
+     - 10.0 ns
+     - new row
    * - stopped_restart
-     - 1.561 V at ff_hot, VBB 1.1 V
+     - 1.592 V at ff_hot, VBB 1.1 V
+     - 0.208 V
      - 0.239 V
    * - stopped_supply
-     - 46.2 nA at fs_hot, VBB 1.1 V
+     - 42.4 nA at fs_hot, VBB 1.1 V
+     - 107.6 nA
      - 103.8 nA
    * - stopped_decay
-     - -325.6 mV at ff_hot, VBB 1.1 V
+     - -294.4 mV at ff_hot, VBB 1.1 V
+     - 294.4 mV
      - 325.6 mV
 
-The heavy row is judged without mismatch. Over the 8 mismatch samples at ss_cold (``signoff sim signoff/converter_2to1.toml heavy --corner ss_cold --samples 8`` at commit db72745) the heavy VOUT lies between 0.4617 V and 0.4658 V, so the least margin there is 1.7 mV. A copy of this block's extracted netlist with two inverter pairs buffering the phases that run to S1's and S4's drivers, the trunks' wiring moved onto the buffered nets, gave only 1.2 mV more at ss_cold. On the earlier block, deleting all wiring of the phase nets and of the generator's inner nets gave 9.2 mV (see Design changes after extraction), so a faster non-overlap generator is the place to look for margin.
+The margin before for ``vout_heavy_mismatch`` is that of sample 12 in the 30-sample run at commit 0381e34, when the row did not exist yet. The repair of the heavy row over mismatch cost margin on the efficiency rows, the no-load current, ``stopped_restart``, ``stopped_decay`` and the rout ratios at ss_cold (see Heavy load over mismatch). The heavy row is judged without mismatch, and ``vout_heavy_mismatch`` over 16 mismatch samples at ss_cold. Over 30 samples the heavy output lies between 0.4716 V and 0.4733 V.
 
-The project's own row ``stopped_output`` misses by up to 0.0058 (see Stopping the clock), and it stands in signoff/pending. Of the stretch rows, ``efficiency_heavy`` is met with 58.37 % at worst (fs_hot), and ``ripple`` is missed at every corner, with 62.7 mV to 77.9 mV against 20 mV. The clock can rise only as far as the efficiency at fs_hot allows. At 115 kHz, with the loaded bench's clock changed in a copy of the project at commit 88a45d8 (``signoff sim signoff/converter_2to1.toml loaded --samples 0``), the efficiency at fs_hot is 46.01 % and the ripple 55.6 mV (tt) to 69.4 mV (fs_hot). A clock high enough for 20 mV would be about four times the nominal one, where the efficiency at 200 nA is under 30 % (see the clock sweep), so the ripple row is left as a measured miss with 55.6 mV to 69.4 mV as its best figure. If you need a smaller ripple, add capacitance on VOUT outside the block.
+The project's own row ``stopped_output`` misses by up to 0.0075 (see Stopping the clock), and it stands in signoff/pending. Of the stretch rows, ``efficiency_heavy`` is met with 57.14 % at worst (fs_hot), ``ripple`` is missed at every corner, with 60.4 mV to 75.8 mV against 20 mV, and ``dead_time_rise`` misses with 28.0 ns against 20 ns at ss_cold, while ``dead_time_fall`` meets it with 19.0 ns. The clock can rise only as far as the efficiency at fs_hot allows. At 115 kHz, with the loaded bench's clock changed in a copy of the project at commit 88a45d8 (``signoff sim signoff/converter_2to1.toml loaded --samples 0``), the efficiency at fs_hot is 46.01 % and the ripple 55.6 mV (tt) to 69.4 mV (fs_hot). A clock high enough for 20 mV would be about four times the nominal one, where the efficiency at 200 nA is under 30 % (see the clock sweep), so the ripple row is left as a measured miss with 55.6 mV to 69.4 mV as its best figure. If you need a smaller ripple, add capacitance on VOUT outside the block.
 
-In the loaded bench VBOOST is 1.396 V at tt and 1.380 V at ss_cold, and the dead time between the phase nets is 16.6 ns and 11.6 ns at tt and 117.7 ns and 72.5 ns at ss_cold (rising and falling CLK edge).
+In the loaded bench VBOOST is 1.407 V at tt and 1.387 V at ss_cold, and the dead time between the phase nets is 5.6 ns and 4.1 ns at tt and 28.0 ns and 19.0 ns at ss_cold (rising and falling CLK edge), against 16.6 ns and 11.6 ns and 117.7 ns and 72.5 ns in the first layout.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -127,7 +155,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
      - Patch
      - Caught by
    * - switch_width_tenth
-     - S2, S3 and S4 keep one of their ten fingers, and switch_p_finger is drawn 0.42 um wide, in the floorplan and the schematic alike
+     - S2, S3 and S4 keep one of their ten fingers and S4 one of its two driver pairs, and switch_p_finger is drawn 0.42 um wide, in the floorplan and the schematic alike
      - spec:vout_heavy
    * - flying_cap_half_unwired
      - six of the eleven CFLY rows are left off their straps
@@ -173,7 +201,7 @@ Power stage
    * - S1
      - VBB and TOP
      - phase 1
-     - two switch_p_finger (pfet_01v8_lvt, W 4.2 um, L 1 um), a driver pair on VBB for each
+     - two switch_p_finger (pfet_01v8_lvt, W 4.2 um, L 1 um), six driver pairs on VBB
      - VBB to VSS
    * - S2
      - BOT and VOUT
@@ -188,7 +216,7 @@ Power stage
    * - S4
      - BOT and VSS
      - phase 2
-     - ten switch_n_finger, one driver pair on VBB
+     - ten switch_n_finger, two driver pairs on VBB fed through the Q4 inverter
      - VSS to VBB
 
 .. list-table:: Capacitors, in one array of 6 by 18 mim_units (206 fF each at tt)
@@ -220,22 +248,25 @@ S1 is the largest on-resistance of the stage at ss_cold, so it has two fingers. 
 Clock path and gate drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-CLK drives the non-overlap generator, which makes P1 while CLK is high and P2 while it is low, with a dead time at each edge, and their complements P1B and P2B. Every logic device is nfet_01v8 or pfet_01v8 at L 0.25 um.
+CLK drives the non-overlap generator, which makes P1 while CLK is high and P2 while it is low, with a dead time at each edge, and their complements P1B and P2B. Each phase is a NAND of the clock (or its complement) and the other phase's complement, followed by an inverter. Every logic device is nfet_01v8 or pfet_01v8 at L 0.25 um, and the generator's pull-ups are W 1.0 um.
 
-* S1's drivers take P1, and S4's driver takes P2B. Both run from VBB.
+* Two more inverters in the generator, in parallel with the phase inverters, make P1S and P2S, which run the long trunks to the drivers of S1 and S4. The loop nets drive only the next stage and the level shifters, which sit beside the generator.
+* S1's six driver pairs take P1S. S4's two driver pairs take Q4, which a plate_driver pair beside S4 makes from P2S, so that S4 turns off on the trunk's falling edge. All run from VBB.
 * S2 and S3 are driven from VBOOST through a level shifter each. Each shifter takes the complement of its phase (P1B for S2, P2B for S3), because its output rises fast and falls slowly, so the switch turns off fast and on slowly.
-* The gate booster makes VBOOST, about VOUT + VBB. Each plate is driven by three switch driver pairs in parallel on VBB, PA from CLK and PB from an inverted CLK, and two cross-coupled pairs (booster_n and booster_p) lift the flying nodes N1 and N2. The booster's n pairs reset the low flying node to VOUT in each half period.
+* The gate booster makes VBOOST, about VOUT + VBB. Each plate is driven by a plate_driver pair on VBB (two pull-ups of W 0.84 um, one pull-down of W 0.42 um), PA from CLK and PB from an inverted CLK, and two cross-coupled pairs (booster_n and booster_p) lift the flying nodes N1 and N2. The booster's n pairs reset the low flying node to VOUT in each half period.
 * The hold capacitor stands between VBOOST and VOUT, so the charge that lifts VBOOST against VOUT returns to VOUT. A hold capacitor on VSS takes that charge out of VOUT at a cold start (see Design changes after extraction).
 * Four switch_p fingers with gate, source and n-well on VOUT and drain on VSS sink the leakage of S1 while CLK is stopped, two for each finger of S1.
+
+The heavy bench prints the time of each switch-gate edge after its clock edge, at half of the gate's swing, and the gap between the two switches of each pair that would short VBB to VOUT (S1 and S3) or VOUT to VSS (S2 and S4). The rows ``break_before_make`` and ``break_before_make_mismatch`` hold the least of the four gaps at 0 ns or more.
 
 Stopping the clock
 ~~~~~~~~~~~~~~~~~~
 
 The clock can stop in either level. S1's leakage then charges VOUT, and the four sink fingers draw more than S1 leaks, so VOUT falls towards VSS during a stop and the restart is a cold start. benches/converter_stopped.sp starts the unloaded block, stops CLK for 1 ms held high, restarts it, and stops it for 1 ms held low. doc/stopped_bench.md describes the bench and the checks of its measurements.
 
-With CLK held high the VBB current during the stop is 1.4 nA to 3.3 nA, and with CLK held low 10.6 nA to 46.2 nA, at fs_hot and ff_hot with VBB 1.1 V over the 8 mismatch samples, so there is no shoot-through, and the row ``stopped_supply`` holds the larger of the two to the 150 nA no-load limit. VOUT falls through both stops, by at least 325.6 mV over a stop, which the row ``stopped_decay`` checks. In sample 2 at ff_hot, the worst for ``stopped_output``, it starts the high stop at 0.5405 V and ends it at 0.0005 V, and it starts the low stop at 0.5532 V and ends it at about 0.235 V. VBOOST after a restart peaks at 1.561 V at worst, against the 1.8 V rating.
+The VBB current during a stop is at most 42.4 nA at fs_hot and ff_hot with VBB 1.1 V over the 8 mismatch samples, so there is no shoot-through, and the row ``stopped_supply`` holds it to the 150 nA no-load limit. VOUT falls through both stops, by at least 294.4 mV over a stop, which the row ``stopped_decay`` checks. VBOOST after a restart peaks at 1.592 V at worst, against the 1.8 V rating. These figures come from the run named under Specification. The first layout's run gave 46.2 nA, 325.6 mV and 1.561 V.
 
-``stopped_output`` compares the highest VOUT of a stop with VBB/2, and that highest VOUT is the first instant of the stop. There VOUT is still at the running output's phase-2 level, about half of the no-load ripple above the running mean, because the sink fingers and the booster draw current from VOUT while the clock runs, and the mean sits only 1.5 mV below VBB/2. That is 0.5532 V at ff_hot, 3.2 mV above VBB/2, so the row misses by 0.0058, and 14 of the 16 samples end above 1. The row stays open in signoff/pending with that figure. S1's leakage does not lift VOUT during a stop.
+``stopped_output`` compares the highest VOUT of a stop with VBB/2, and that highest VOUT is the first instant of the stop. There VOUT is still at the running output's phase-2 level, about half of the no-load ripple above the running mean, because the sink fingers and the booster draw current from VOUT while the clock runs, and the mean sits only 1.5 mV below VBB/2. That is 0.5541 V at ff_hot (sample 4), 4.1 mV above VBB/2, so the row misses by 0.0075, and all 16 samples end above 1. The row stays open in signoff/pending with that figure. S1's leakage does not lift VOUT during a stop.
 
 Layout
 ------
@@ -243,11 +274,11 @@ Layout
 .. image:: plots/converter_2to1_layout.png
    :alt: layout of converter_2to1 (generated by doc/plots/layout.py)
 
-build.tcl tiles the block from the leaves and draws nothing by hand. It is 92.4 um by 251.6 um, 23,235 um\ :sup:`2` against the 25,000 um\ :sup:`2` limit. The floorplan aimed at 22,000 um\ :sup:`2` and misses that aim by 6 %.
+build.tcl tiles the block from the leaves and draws nothing by hand. It is 92.4 um by 248.7 um, 22,970 um\ :sup:`2` against the 25,000 um\ :sup:`2` limit. The floorplan aimed at 22,000 um\ :sup:`2` and misses that aim by 4 %.
 
 * The MIM array is 6 units wide and 18 rows high, inside one ring of mim_dummy strips. From the bottom, its rows are N1 over PA, N2 over PB, eleven rows of CFLY, the VBOOST hold row and four rows of COUT. Plates join only along a row, and each run of rows is strapped to a spine of its net. Where two runs share a net on one side, their spines are joined into one.
-* The transistor groups sit in two rows under the array, each group in its own rings. The lower row holds S3, S1, S2, S4 and the booster's cross-coupled pairs, each n switch in a slot wide enough for ten fingers, so that the switch-width fault moves nothing else. The upper row holds the plate drivers, the non-overlap generator, the two level shifters and the stopped-clock sink. Rings on different nets stand two ring bands apart, which clears the n-well spacing.
-* Every net between groups runs on one metal3 trunk in a channel between the two rows, reached from each pin by a metal4 riser (``tiler::bus``).
+* The transistor groups sit in two rows under the array, each group in its own rings. The lower row holds S3, S1, S2, S4 and S4's Q4 inverter, each n switch in a slot wide enough for ten fingers, so that the switch-width fault moves nothing else. The upper row holds the plate drivers, the non-overlap generator, the two level shifters, the stopped-clock sink and the booster's cross-coupled pairs. Rings on different nets stand two ring bands apart, which clears the n-well spacing.
+* Every net between groups runs on one metal3 trunk in a channel between the two rows, reached from each pin by a metal4 riser (``tiler::bus``). The phases P1, P1B, P2 and P2B instead run straight from the generator to the level shifters in metal3 over the ring bands of the upper row, and Q4 runs to S4's drivers in metal3 under the channel.
 * The array nets run from the channel out to columns beside the array and climb to their spines there (``tiler::mim_reach``): the bottom-plate nets (PA, PB, TOP, VBOOST, VSS) on the left, the top-plate nets (N1, N2, BOT, VOUT) on the right.
 
 Output resistance
@@ -330,12 +361,12 @@ Every bench instantiates the block by name, drives CLK from an ideal source and 
    * - loaded
      - benches/converter_loaded.sp
      - 200 nA, 100 kHz
-     - vout_v, efficiency_pct, ripple_mv, vboost_v, iin_na, dead_rise_ns, dead_fall_ns
+     - vout_v, efficiency_pct, ripple_mv, vboost_v, iin_na, dead_rise_ns, dead_fall_ns, gap_min_ns
      - 30 s to 34 s
    * - heavy
      - benches/converter_heavy.sp
      - 2 uA, 100 kHz for five periods, then 1 MHz
-     - vout_v, efficiency_pct, vboost_v, iin_na
+     - vout_v, efficiency_pct, vboost_v, iin_na, the dead times, the phase and switch-gate edges, gap_min_ns
      - 37 s to 46 s
    * - stopped
      - benches/converter_stopped.sp
@@ -396,11 +427,230 @@ The same copies with the wiring capacitance of the phase nets deleted gave 4.8 m
 
 With the larger CFLY share the rout bench's slow ratio read 1.17 at every corner. A copy of the schematic with an ideal VBOOST source in place of the booster gave the model's value, which showed that the booster's flying capacitors act as part of COUT, and the bench now counts them. At ss_cold the dead time of the extracted clock path, 89 ns, also drains COUT alone at the fast clock, and the model now includes that droop (see Output resistance).
 
+Heavy load over mismatch
+------------------------
+
+The heavy row held only without mismatch in the block as first signed off (commit 341958b). ``signoff sim signoff/converter_2to1.toml heavy --corner ss_cold --samples 30`` on its extracted layout gave a heavy VOUT under 0.46 V in 2 of 30 samples, 0.4513 V in sample 12 and 0.4588 V in sample 24, with the nominal run at 0.4643 V. The heavy bench now also prints the dead times and the time of each phase and switch-gate edge after its clock edge (commit 0381e34), which shows the cause.
+
+.. list-table:: Edges at ss_cold in the heavy bench, ns after the clock edge, first layout
+   :header-rows: 1
+
+   * - Edge
+     - sample 3 (0.4641 V)
+     - sample 12 (0.4513 V)
+   * - P2 falls, CLK rising
+     - 16.9
+     - 24.3
+   * - P1 rises
+     - 110.1
+     - 186.2
+   * - S3 off
+     - 82.1
+     - 81.7
+   * - S2 on
+     - 142.5
+     - 262.1
+
+Between S3 turning off and S2 turning on, COUT alone carries the 2 uA load, for 60 ns in sample 3 and 180 ns in sample 12. The gap is set by the non-overlap generator's rising edges. At ss -40 C and VBB 1.0 V a pfet_01v8 of W 0.42 um with its gate fully on gives 0.28 uA, against 16.6 uA for the nfet_01v8 of the same size, and with its gate at half of VBB it gives under 10 pA (``studies/run.sh logic_drive.sp ss -40``). Every rising edge of the VBB logic is therefore slow and starts only when the stage before it is near its rail, and its delay grows exponentially with the pfet's threshold. In sample 12 the pull-up of P1 took 95.8 ns against 27.8 ns in sample 3, and P1 and P2B also drove the long trunks to the drivers of S1 and S4, with 15.0 fF and 15.9 fF of wiring. In sample 24 P2B rose 65.4 ns after P2 fell, against 35.3 ns, so S3 and S4 turned off late.
+
+The generator was redrawn without its delay chains, and the long trunks were taken off its loop.
+
+* Each phase comes from a NAND of the clock and the other phase's complement (A1 = NAND(CLK, P2B), A2 = NAND(CLKB, P1B)) and one inverter. The pull-ups are pfet_01v8 of W 1.0 um, which give twice the current of W 0.42 um for 2.4 times its width, and the loop nets P1, P1B, P2 and P2B drive only the loop and the level shifters.
+* Two trunk inverters beside the loop's (P1S from A1, P2S from A2) drive the trunks to S1's and S4's drivers.
+* S1 has six driver pairs, so that S1 turns off before S3 turns on at the falling clock edge. A copy of the extracted heavy deck of the attempt with the phases run straight to the level shifters (see the design history), with two pairs, turned S1 off 11.4 ns after S3 turned on at ss_cold.
+* S4 is driven through a local inverter of two pull-ups (Q4, a plate_driver pair) from P2S, so that the falling trunk edge, which an nfet drives, turns S4 off. With one pull-up, mismatch sample 14 at ss_cold turned S4 off 3.7 ns after S2 turned on.
+* Each booster plate is driven by one plate_driver pair (two pull-ups of W 0.84 um, one pull-down of W 0.42 um) in place of one, three and three switch driver pairs.
+* P1, P1B, P2 and P2B run straight to the level shifters in metal3, and the booster's cross-coupled pairs moved to the upper row to make room for Q4 in the lower row.
+
+``signoff sim signoff/converter_2to1.toml heavy --corner ss_cold --samples 30`` gives, before (commit 0381e34, whose layout is that of 341958b) and after (commit fa861b6):
+
+.. list-table:: Heavy VOUT at ss_cold, V, by mismatch sample
+   :header-rows: 1
+
+   * - Sample
+     - Before
+     - After
+   * - 1
+     - 0.4658
+     - 0.4726
+   * - 2
+     - 0.4617
+     - 0.4729
+   * - 3
+     - 0.4641
+     - 0.4728
+   * - 4
+     - 0.4622
+     - 0.4729
+   * - 5
+     - 0.4630
+     - 0.4732
+   * - 6
+     - 0.4624
+     - 0.4724
+   * - 7
+     - 0.4639
+     - 0.4733
+   * - 8
+     - 0.4643
+     - 0.4727
+   * - 9
+     - 0.4604
+     - 0.4726
+   * - 10
+     - 0.4620
+     - 0.4725
+   * - 11
+     - 0.4604
+     - 0.4724
+   * - 12
+     - 0.4513
+     - 0.4716
+   * - 13
+     - 0.4648
+     - 0.4718
+   * - 14
+     - 0.4650
+     - 0.4729
+   * - 15
+     - 0.4660
+     - 0.4732
+   * - 16
+     - 0.4628
+     - 0.4720
+   * - 17
+     - 0.4646
+     - 0.4733
+   * - 18
+     - 0.4656
+     - 0.4730
+   * - 19
+     - 0.4652
+     - 0.4719
+   * - 20
+     - 0.4642
+     - 0.4726
+   * - 21
+     - 0.4640
+     - 0.4724
+   * - 22
+     - 0.4654
+     - 0.4729
+   * - 23
+     - 0.4606
+     - 0.4730
+   * - 24
+     - 0.4588
+     - 0.4731
+   * - 25
+     - 0.4629
+     - 0.4721
+   * - 26
+     - 0.4631
+     - 0.4730
+   * - 27
+     - 0.4657
+     - 0.4732
+   * - 28
+     - 0.4671
+     - 0.4732
+   * - 29
+     - 0.4641
+     - 0.4728
+   * - 30
+     - 0.4671
+     - 0.4717
+
+The least of the 30 samples rises from 0.4513 V to 0.4716 V, and every sample is 11.6 mV or more above the limit. The row ``vout_heavy_mismatch`` judges the first 16 samples, and the least break-before-make gap over the 30 samples is 9.3 ns.
+
+Design history
+~~~~~~~~~~~~~~
+
+Each attempt was extracted and run with ``signoff sim`` of the loaded, unloaded and heavy benches. Only the last was committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Heavy VOUT at ss_cold
+     - Dead time at ss_cold, loaded
+     - Efficiency tt, fs_hot
+     - No-load current fs_hot
+   * - first layout (commit 341958b)
+     - 0.4643 V, 0.4513 V over 30 samples
+     - 117.7 ns, 72.5 ns
+     - 61.50 %, 47.87 %
+     - 101.7 nA
+   * - wide pull-ups, no trunk inverters, two inverters on CLKB for the plates
+     - 0.4731 V
+     - 21.0 ns, 17.4 ns
+     - 60.63 %, 47.68 %
+     - 104.1 nA
+   * - trunk inverters, six S1 drivers, one Q4 inverter, plate drivers, phases through the channel
+     - 0.4737 V, 0.4725 V over 16 samples
+     - 29.8 ns, 19.1 ns
+     - 60.23 %, 47.39 %
+     - 104.3 nA
+   * - the same with the phases run straight to the level shifters
+     - 0.4736 V, 0.4697 V over 30 samples
+     - 30.0 ns, 19.9 ns
+     - 60.42 %, 47.39 %
+     - 103.9 nA
+   * - the same with three Q4 inverters
+     - 0.4728 V, 0.4710 V over 16 samples
+     - 26.7 ns, 19.8 ns
+     - 59.65 %, 46.99 %
+     - 106.4 nA
+   * - one Q4 inverter of two pull-ups (commit 0780ed6)
+     - 0.4728 V, 0.4710 V over 30 samples
+     - 28.1 ns, 19.8 ns
+     - 60.23 %, 47.36 %
+     - 104.2 nA
+   * - the same with the plate and Q4 pull-ups at W 0.84 um (commit fa861b6)
+     - 0.4728 V, 0.4716 V over 30 samples
+     - 28.0 ns, 19.0 ns
+     - 60.14 %, 47.25 %
+     - 105.0 nA
+
+A generator in the VBOOST domain, tried on a copy of the first layout's extracted netlist, reached only 0.4554 V with VBOOST at 1.18 V, because it loads the booster and S1 then overlaps S3. Sample 14 of the attempt with the phases run straight to the level shifters broke the row ``break_before_make_mismatch``, which three Q4 inverters mended at 0.8 points of efficiency, and one inverter of two pull-ups mended with one more pull-up. That attempt, signed off whole (``taskset -c 0,1 signoff run signoff/converter_2to1.toml`` at commit 6785287), met every row but the rout bench at ss_cold. Its shorter dead time moved the bench's fast clock there from 1.25 MHz to 2.5 MHz, where VBOOST fell to 1.08 V under the 1 uA step and the block stopped converting under 3 uA. With the first layout's netlist VBOOST held at 1.21 V there. Plate pull-ups of W 0.84 um keep it converting (the last row), at 0.1 point of efficiency. One, three and three switch driver pairs on the plates, as in the first layout, also kept it converting, but cost 1.4 points at tt and 1.1 points at fs_hot (58.84 % and 46.27 %, ``signoff sim`` of the loaded bench on that layout).
+
+The wider generator costs power. Split by device group, the VBB current in the loaded bench at tt is 11.4 nA for the generator, 29.4 nA for the plate drivers and 4.3 nA for S1's drivers in the first layout, and 17.2 nA, 25.0 nA and 5.2 nA in the attempt with the phases run straight to the level shifters, with 1.8 nA for S4's drivers and 1.0 nA for Q4 (a copy of each loaded deck with a 0 V source in the VBB branch of each group). The efficiency is therefore 1.4 points lower at tt and 0.6 points lower at fs_hot, and the no-load current at fs_hot 3.3 nA higher, than in the first layout. The issue asked that no row lose margin, and these do. The rows still hold, with the margins in the table under Specification.
+
+The dead time at ss_cold is 28.0 ns and 19.0 ns against the 20 ns that the design review asks for (row 16), so the rising edge misses it, and the stretch rows ``dead_time_rise`` and ``dead_time_fall`` print it. Copies of the extracted loaded deck of the attempt with the phases run straight to the level shifters, with devices changed and run at ss_cold, show why:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Dead time, rising and falling
+     - Efficiency at ss_cold
+   * - none
+     - 30.0 ns, 19.9 ns
+     - 60.80 %
+   * - P2B's pull-ups 1.5 times as wide
+     - 28.9 ns, 20.1 ns
+     - 60.70 %
+   * - P2B's and P1's pull-ups 1.5 times as wide
+     - 32.1 ns, 19.7 ns
+     - 60.91 %
+   * - every generator pull-up at W 0.42 um
+     - 49.8 ns, 30.5 ns
+     - 61.08 %
+   * - nfet_01v8_lvt in both NAND stacks
+     - 24.6 ns, 17.8 ns
+     - 60.82 %
+   * - the phase pull-ups at L 0.18 um, with lvt NAND stacks
+     - 12.2 ns, 11.3 ns
+     - 51.94 %
+
+Each of the two pull-up stages on the rising edge takes about 10 ns however wide it is, because it waits for its input to approach the rail. A shorter pull-up does shorten it, but the generator then outruns the switch drivers, the switches overlap and the efficiency falls, and pfet_01v8_lvt pull-ups of L 0.35 um draw 2.65 uA at fs_hot with no load. Reaching 20 ns needs more gate drive for the pull-ups than VBB gives at ss -40 C, and this repair leaves it open.
+
 Open points
 -----------
 
 * ``stopped_output`` misses at its first instant, as described under Stopping the clock.
 * The ripple stretch row is missed at every corner.
-* VBOOST in the loaded bench at tt is 1.396 V, below the 1.45 V that the design review asks for (row 7).
-* The efficiency at tt is 6.5 points over its limit, against the 10 points that the design review asks for (row 11). Buffering the non-overlap generator's outputs and shortening the phase trunks would lower both the switched wiring and the dead time at ss_cold.
+* VBOOST in the loaded bench at tt is 1.407 V, below the 1.45 V that the design review asks for (row 7).
+* The efficiency at tt is 5.1 points over its limit, against the 10 points that the design review asks for (row 11). The faster generator took 1.4 points of it, and the no-load current at fs_hot rose by 3.3 nA (see Heavy load over mismatch).
+* The dead time at ss_cold misses the design review's 20 ns on the rising CLK edge (28.0 ns), which the 3:2 converter's heavy point also needs (row 19).
 * The dummy strips of the MIM ring are not in the schematic. Both plates of every strip are on VSS, and lvs drops such shorted devices, so the block matches without them.

@@ -84,7 +84,7 @@ switch_tg has no finger leaf of its own. It is tiled from a row of switch_n fing
 
 switch_p_finger is one finger 4.2 um wide. pfet_01v8_lvt leaks more per micron in narrow fingers. At fs 85 C, L 1 um and 0.5 V, the first switch_p_ring, with ten fingers of 0.42 um, leaked 45.7 nA against the 25 nA row (``signoff run signoff/leaves.toml`` at commit 3392c49), and one finger of 4.2 um leaks 16.0 nA. The sweep in studies/switch_p_width.sp (``studies/run.sh switch_p_width.sp fs 85`` and ``ss -40``) gives both figures per micron of finger width. It shows that a longer gate does not rescue the narrow fingers: at L 1.2 um, 4.2 um of 0.42 um fingers still leak 34 nA at fs 85 C (8.18 nA per micron), and their on-resistance at ss -40 C is already 12.1 kohm against the 12 kohm row.
 
-The clock-path leaves are split the same way. The non-overlap generator, the level shifter and the booster's cross-coupled pair are each drawn as an n half and a p half (nonoverlap_n and nonoverlap_p, and so on). ``tiler::pair`` places the n half in a p-tap ring and the p half above it in an n-tap ring, and joins every net that both halves carry with a straight metal2 crossing, so a block can gather the p halves of one supply into one well. The booster's plate drivers are switch driver halves, because a minimum inverter is all that they need.
+The clock-path leaves are split the same way. The non-overlap generator, the level shifter and the booster's cross-coupled pair are each drawn as an n half and a p half (nonoverlap_n and nonoverlap_p, and so on). ``tiler::pair`` places the n half in a p-tap ring and the p half above it in an n-tap ring, and joins every net that both halves carry with a straight metal2 crossing, so a block can gather the p halves of one supply into one well. The booster's plate drivers were switch driver halves at first, and they are now plate_driver halves with two pull-ups over one pull-down (see Review of the faster non-overlap generator).
 
 The stopped-clock sink of the plan is not a leaf of its own. replica_ring tiles two switch_p fingers with their gate, source and n-well on VOUT and their drain on VSS, inside an n-tap ring on VOUT.
 
@@ -162,3 +162,78 @@ Cases from the second review
 ----------------------------
 
 **Stopped clock pumps VOUT towards VBB.** With CLK stopped in phase 2, S1 is off with VBB - VOUT across it and S3 ties TOP to VOUT, so S1's leakage charges VOUT and nothing returns it. The case holds. studies/stopped_clock_leak.sp, run on the leaf schematics with ``studies/run.sh stopped_clock_leak.sp fs 85`` at VBB 1.1 V, gives 16.4 nA into VOUT at 0.55 V, and a free VOUT settles at 1.10 V, which is VBB. S2, off from VOUT to BOT, sinks almost nothing. One off replica of S1 on VOUT balances it at 0.55 V, and two replicas pull a free VOUT down to 0.065 V. The replica_ring test cell holds the two replicas. Its bench, with the extracted switch_p_ring held off against it, settles the free output at 0.061 V at fs_hot and 0.065 V at fs_hot with VBB 1.1 V (``signoff sim signoff/leaves.toml replica --corner fs_hot --at vdd=1.1``), and at 0.333 V at ss_cold, where both leak almost nothing. The converter holds two replicas for each of its two S1 fingers. In its stopped bench (benches/converter_stopped.sp, doc/stopped_bench.md) VOUT falls through a 1 ms stop in either level at fs_hot and ff_hot with VBB 1.1 V, and VBOOST peaks at 1.561 V after the restart, which meets ``stopped_restart``. ``stopped_output`` misses by up to 0.0058 because the highest VOUT of a stop is its first instant, where VOUT is still at the running output's phase-2 level above VBB/2, and that row stands in signoff/pending.
+
+Review of the faster non-overlap generator
+------------------------------------------
+
+Rows 16 and 19 of the shared design review ask for a heavy row over mismatch at ss_cold and for a non-overlap generator with at most 20 ns of dead time at ss -40 C after extraction. Each plan for that generator was given to one reviewer with the requirements only, before layout. The reviewer worked cases on the schematics at the worst corners, with the converter's benches and edge measurements of its own.
+
+The first plan widened the generator's pull-ups to W 1.0 um, dropped its delay chains, kept one output per phase for the loop and the trunks and S1's two driver pairs, and put two inverters on the plates' CLKB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - S1 stays on while S3 turns on at the falling CLK edge at ss -40 C: G1 crosses half of VBB 43.8 ns after the edge and S3's gate 21.5 ns after it, so 111 fC a period flows from VBB to VOUT (207 fC at VBB 0.9 V, 26 fC at tt, 62 fC to 280 fC over the ss mismatch seeds at the heavy load).
+     - high, efficiency and a short from VBB to VOUT
+     - Stronger S1 drivers and a trunk of their own (P1S), so that S1 turns off first.
+     - S1 has six driver pairs on P1S. The heavy bench prints each switch-gate edge and the least break-before-make gap, and the rows ``break_before_make`` (every corner) and ``break_before_make_mismatch`` (16 samples at ss_cold) hold it at 0 ns or more. In ``taskset -c 0,1 signoff run signoff/converter_2to1.toml`` at commit fa861b6 the least gap is 1.1 ns at ff_hot and 10.0 ns over the 16 samples at ss_cold, where S1 turns off 13.9 ns before S3 turns on.
+   * - F2
+     - The wider pull-ups raise the no-load current (by 2.4 nA at fs_hot and 3.9 nA at tt on the schematic), against the plan's claim that no margin is lost.
+     - medium, margin
+     - Take the figures from the extracted layout, and report the loss.
+     - The no-load current at fs_hot and the efficiencies are in doc/converter_2to1.rst with the figures of the first layout beside them (Heavy load over mismatch). They are worse than before, and that is stated there.
+   * - F3
+     - Two inverters on CLKB lengthen the time that both plates are low at ss -40 C and VBB 0.9 V, from 0 ns to 9.1 ns.
+     - medium, VBOOST at low supply
+     - One inverter on CLKB.
+     - Each plate inverter, CLKB's included, is one plate_driver pair. ``vout_loaded_low_supply`` (ss_cold, VBB 0.9 V) is 0.4327 V in the run named above, against 0.4268 V before.
+
+The reviewer found sound: no overlap between S1 and S4, S2 and S3, or S2 and S4 (1.6 fC at most), a dead time that is never negative (1.0 ns at least, ff at VBB 1.1 V), the heavy output at 0.4775 V or more in 8 ss mismatch seeds, a cold start at ss -40 C and VBB 0.9 V, and 1.75 V at most across any gate oxide. It did not run the extracted layout, the stopped benches or more than 8 seeds.
+
+The amended plan, the one built, added the trunk inverters P1S and P2S, the local inverter Q4 for S4 and the plate_driver pairs, and was given to a second reviewer in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - S2 and S4 are on together at the rising CLK edge at ss_cold over mismatch. With the seeds of samples 12, 13 and 30 of the loaded bench at VBB 0.9 V they overlap by 18.2 ns to 22.4 ns (893 fC and 127 uA for sample 12, whose VOUT is 0.3986 V against the 0.414 V of ``vout_loaded_low_supply``), and by 1.3 ns to 1.9 ns at VBB 1.0 V. The present design keeps 60.5 ns and 11.9 ns of gap. Q4's single pull-up of W 0.42 um takes 26 ns to 52 ns to lift Q4.
+     - high, VOUT shorted to VSS
+     - Q4 is a plate_driver pair, with two pull-ups of W 0.84 um.
+     - ``break_before_make_mismatch`` (16 samples at ss_cold, VBB 1.0 V): 10.0 ns at least in the run named under F1, and 9.3 ns over 30 samples (``signoff sim signoff/converter_2to1.toml heavy --corner ss_cold --samples 30`` at commit fa861b6). The loaded bench prints the same gap (``gap_min_ns``), and ``signoff sim signoff/converter_2to1.toml loaded --corner ss_cold --at vdd=0.9 --samples 16`` with the bench as committed with this table gives 35.2 ns at least, with VOUT 0.4320 V to 0.4332 V. The heavy bench does not convert at ss_cold with VBB 0.9 V, in the first layout or in this one (VOUT about -0.44 V, ``signoff sim ... heavy --corner ss_cold --at vdd=0.9`` at commits 0381e34 and fa861b6), as the crossing study found for the clock path at ten times the clock, so the gap at 0.9 V comes from the loaded bench.
+   * - G2
+     - The efficiency and the no-load current lose margin on the schematic: 1.2 points at tt and 0.5 points at fs_hot, and 62.8 nA against 59.8 nA with no load at fs_hot, mostly from the generator (2.9 nA more).
+     - medium, margin
+     - None within the plan. The loss is stated with its figures.
+     - doc/converter_2to1.rst, Heavy load over mismatch, with the split of the VBB current by device group on the extracted block.
+   * - G3
+     - ``stopped_restart`` loses margin: VBOOST after a restart at ff_hot and VBB 1.1 V reaches 1.703 V with seed 2, against 1.657 V, so 97 mV of margin remain to 1.8 V.
+     - low, margin
+     - None needed while the row holds.
+     - ``stopped_restart`` in the run named under F1: 1.592 V at worst (ff_hot, VBB 1.1 V, sample 4), against 1.561 V in the first layout's run, so 0.208 V of margin remain. ``stopped_decay`` fell from 325.6 mV to 294.4 mV.
+   * - G4
+     - S1 and S3 still overlap at the falling CLK edge at ss_cold on the schematic, by 2.4 ns (5.7 ns with seed 28) at VBB 1.0 V and 14.8 ns (33.3 ns) at 0.9 V, at most 6.2 uA and 1.4 fC an edge, less than in the present design (5.9 ns, 13.8 uA).
+     - low, the charge is small
+     - Six driver pairs on S1.
+     - After extraction S1 turns off 13.6 ns before S3 turns on at ss_cold and VBB 1.0 V (heavy bench), and ``break_before_make`` holds the least gap of both pairs. At 0.9 V, see G1.
+   * - G5
+     - The layout did not carry the change when the plan was reviewed (lvs missed P1S, P2S and Q4).
+     - none once built
+     - Draw it.
+     - The block's drc and lvs pass in the run named above.
+
+The reviewer found sound: the heavy output at ss_cold (0.4775 V nominal and 0.4752 V at worst over 30 seeds, on the schematic), the dead time at ss_cold and VBB 1.0 V on the schematic (7.7 ns and 6.0 ns, 9.1 ns at worst over 30 seeds), every gap positive at ff_hot and VBB 1.1 V over 30 seeds, plates never both high and both low for at most 20.6 ns at ss_cold and VBB 0.9 V, 1.693 V at most across any gate oxide, and ``stopped_output`` at ff_hot below 1 on the schematic. It did not run the extracted layout, the rout bench, ``make test``, mismatch at the hot corners or at VBB 0.9 V beyond the seeds above.
+
+The dead time after extraction is several times the schematic's, because the leaf's wiring (about 10 fF on each loop net) loads pull-ups that are slow at ss -40 C.

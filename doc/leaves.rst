@@ -64,7 +64,7 @@ Guard rings
 Non-overlap generator
 ---------------------
 
-nonoverlap_n and nonoverlap_p make two non-overlapping phases and their complements from CLK on VBB. Each phase comes from a NAND of the clock (or its complement) and the other phase's complement, delayed by two inverters, and the dead time is set by that chain. Every device is W 0.42 um, L 0.25 um.
+nonoverlap_n and nonoverlap_p make two non-overlapping phases and their complements from CLK on VBB. Each phase is an inverter after a NAND of the clock (or its complement) and the other phase's complement, so the dead time is the delay of the other phase's complement inverter, the NAND and the phase inverter. The pull-ups are pfet_01v8 of W 1.0 um and the pull-downs nfet_01v8 of W 0.42 um, all L 0.25 um. Two trunk inverters share the NAND outputs with the phase inverters and make P1S and P2S, copies of P1 and P2 for long routes, so that a load on them does not slow the loop.
 
 .. list-table::
    :header-rows: 1
@@ -81,11 +81,14 @@ nonoverlap_n and nonoverlap_p make two non-overlapping phases and their compleme
    * - P2, P2B
      - output
      - phase 2 (high while CLK is low, after the dead time) and its complement
+   * - P1S, P2S
+     - output
+     - copies of P1 and P2 for long trunks, from their own inverters
    * - VBB, VSS
      - supply
      - VBB ties the n-tap ring, VSS the p-tap ring
 
-The halves carry the inner nets CLKB, A1, A2, D1, F1, D2 and F2 as crossing ports as well. The test cell takes 159 um\ :sup:`2`. Its dead time is 10.1 ns at tt, and about six times as long at ss_cold. At 250 kHz it draws about 20 nA from VBB with 5 fF on every output, almost all of it the switching of node and wiring capacitance.
+The halves carry the inner nets CLKB, A1 and A2 as crossing ports as well. Each half is 21 device columns wide, and the test cell takes 260 um\ :sup:`2`. With 5 fF on each phase output and 20 fF on each trunk output, its dead time is 4.8 ns and 3.6 ns at tt (rising and falling CLK edge) and 24.7 ns and 15.6 ns at ss_cold, and at 250 kHz it draws 39.6 nA from VBB at tt, almost all of it the switching of node and wiring capacitance. The dead times at every corner are in the table below. At ss -40 C and VBB 1.0 V a pull-up conducts only once its input is near its rail, so each rising stage takes about 10 ns however wide its pfets are, and the rising edge's path holds two of them (doc/converter_2to1.rst, Heavy load over mismatch).
 
 Level shifter
 -------------
@@ -116,7 +119,7 @@ OUT rises faster than it falls. To turn a boosted switch off on the fast edge, d
 Gate booster
 ------------
 
-booster_n and booster_p are the cross-coupled pairs of the VBOOST doubler: nfet_01v8 of W 0.84 um from VOUT to the pumped nodes N1 and N2, and pfet_01v8 of W 0.42 um from N1 and N2 to VBOOST, all at L 0.25 um. The booster test cell adds three switch driver pairs on VBB as plate drivers and a 3 by 3 array of mim_units (N1 over PA, N2 over PB, and the VBOOST hold capacitor over VSS) in a dummy ring. The pfets sit in an n-well of their own, whose ring is tied to VBOOST.
+booster_n and booster_p are the cross-coupled pairs of the VBOOST doubler: nfet_01v8 of W 0.84 um from VOUT to the pumped nodes N1 and N2, and pfet_01v8 of W 0.42 um from N1 and N2 to VBOOST, all at L 0.25 um. The booster test cell adds three plate_driver pairs on VBB as plate drivers and a 3 by 3 array of mim_units (N1 over PA, N2 over PB, and the VBOOST hold capacitor over VSS) in a dummy ring. The pfets sit in an n-well of their own, whose ring is tied to VBOOST.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +143,9 @@ booster_n and booster_p are the cross-coupled pairs of the VBOOST doubler: nfet_
      - ground
      - p-tap ring and the dummy ring
 
-With VOUT held at half of VBB and CLK at 250 kHz, VBOOST is 1.47 V with no load and 1.42 V with 20 nA drawn from it at tt. The test cell draws about 20 nA from VBB with no load, most of it the switching of bottom-plate and wiring capacitance. The test cell takes 2,716 um\ :sup:`2`.
+A plate_driver pair is an inverter with two pull-ups of W 0.84 um in parallel (plate_driver_p) over one pull-down of W 0.42 um (plate_driver_n), two device columns wide. The pull-up is four times the pull-down's width because the plates' rising edges are the slow ones: at ss -40 C a pfet gives about a sixtieth of the current of an nfet of its size. At a fast clock at ss -40 C the plate's rise sets how much charge the booster pumps, and with pull-ups of W 0.42 um the converter's VBOOST at 2.5 MHz fell until the block stopped converting. The converter also uses one pair as the inverter that turns S4 off.
+
+With VOUT held at half of VBB and CLK at 250 kHz, VBOOST is 1.47 V with no load and 1.42 V with 20 nA drawn from it at tt. The test cell draws 20.5 nA from VBB with no load at tt, most of it the switching of bottom-plate and wiring capacitance. The test cell takes 2,877 um\ :sup:`2`.
 
 Stopped-clock sink
 ------------------
@@ -150,7 +155,7 @@ replica_ring holds two switch_p fingers with their gate, source and n-well on VO
 Figures at every corner
 -----------------------
 
-The table below is generated from the values that ``signoff run signoff/leaves.toml`` wrote, with ``tclsh doc/spec_table.tcl build/signoff/leaves/spec/values.csv doc/leaves_figures.rst "signoff run signoff/leaves.toml" signoff/leaves.limits.toml signoff/leaves.toml``. The first four rows are locked rows of the leaf specification. The others are stretch rows, most without limits, and ``switch_n_drive_ratio`` misses its stretch limit of a quarter (see the design review). The conditions of every row are given in its ``about`` text in signoff/leaves.toml.
+The table below is generated from the values that ``signoff run signoff/leaves.toml`` wrote, with ``tclsh doc/spec_table.tcl build/signoff/leaves/spec/values.csv doc/leaves_figures.rst "signoff run signoff/leaves.toml" signoff/leaves.limits.toml signoff/leaves.toml``. The first four rows are locked rows of the leaf specification, and so are the twelve mirror and pair rows after them, whose leaves are not built yet. The others are stretch rows, most without limits, and ``switch_n_drive_ratio`` misses its stretch limit of a quarter (see the design review). The conditions of every row are given in its ``about`` text in signoff/leaves.toml.
 
 .. include:: leaves_figures.rst
 
