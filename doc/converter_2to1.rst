@@ -430,7 +430,7 @@ With the larger CFLY share the rout bench's slow ratio read 1.17 at every corner
 Heavy load over mismatch
 ------------------------
 
-The heavy row held only without mismatch in the block as first signed off (commit 341958b). ``signoff sim signoff/converter_2to1.toml heavy --corner ss_cold --samples 30`` on its extracted layout gave a heavy VOUT under 0.46 V in 2 of 30 samples, 0.4513 V in sample 12 and 0.4588 V in sample 24, with the nominal run at 0.4643 V. The heavy bench now also prints the dead times and the time of each phase and switch-gate edge after its clock edge (commit 0381e34), which shows the cause.
+The heavy row held only without mismatch in the block as first signed off (commit 341958b). ``signoff sim signoff/converter_2to1.toml heavy --corner ss_cold --samples 30`` on its extracted layout gave a heavy VOUT under 0.46 V in 2 of 30 samples, 0.4513 V in sample 12 and 0.4588 V in sample 24, with the nominal run at 0.4643 V. The heavy bench now also prints the dead times and the time of each phase and switch-gate edge after its clock edge (commit 0381e34), which shows the cause. The table comes from its 30-sample run at that commit, on the first layout.
 
 .. list-table:: Edges at ss_cold in the heavy bench, ns after the clock edge, first layout
    :header-rows: 1

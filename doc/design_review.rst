@@ -229,7 +229,7 @@ The amended plan, the one built, added the trunk inverters P1S and P2S, the loca
      - Six driver pairs on S1.
      - After extraction S1 turns off 13.6 ns before S3 turns on at ss_cold and VBB 1.0 V (heavy bench), and ``break_before_make`` holds the least gap of both pairs. At 0.9 V, see G1.
    * - G5
-     - The layout did not carry the change when the plan was reviewed (lvs missed P1S, P2S and Q4).
+     - The layout had not been drawn for the change when the plan went to review (lvs missed P1S, P2S and Q4).
      - none once built
      - Draw it.
      - The block's drc and lvs pass in the run named above.
