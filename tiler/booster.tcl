@@ -23,43 +23,20 @@ proc tiler::join_copies {instances port y} {
 # from CLK, so that PA's crossing is the nearest to a MIM array on the right
 # and PB's the next. CLK and CLKB run in metal3 over the two bands where the
 # rings meet. The ring's lower left lands at x y.
-# A strength above one puts that many inverters in parallel on each plate. Their
-# PB outputs join in metal3 over the lower ring's bottom band, and their PA
-# outputs over the upper ring's top band.
-proc tiler::plate_drivers {x y {strength 1}} {
-    tiler::check_count $strength "plate drivers need a strength"
+proc tiler::plate_drivers {x y} {
     set band [tiler::height guard_ptap]
-    set pair [tiler::pair plate_driver_n plate_driver_p [expr {$x + $band}] [expr {$y + $band}] VSS VDRV \
-        [expr {1 + 2 * $strength}]]
-    set lowers [dict get $pair lowers]
+    set pair [tiler::pair plate_driver_n plate_driver_p [expr {$x + $band}] [expr {$y + $band}] VSS VDRV 3]
+    lassign [dict get $pair lowers] clkb pb pa
     set uppers [dict get $pair uppers]
-    set clkb [lindex $lowers 0]
-    set pbs [lrange $lowers 1 $strength]
-    set pas [lrange $lowers [expr {$strength + 1}] end]
     set meet [lindex [dict get $pair nring outer] 3]
 
     # Join CLK and CLKB between the inverters
-    set clock {}
-    foreach driver [concat [list $clkb] $pas] {
-        lappend clock {*}[tiler::via_point $driver IN]
-    }
-    tiler::trunk $clock [expr {$meet + $band / 2}]
-    set inverse {}
-    lappend inverse {*}[tiler::via_point $clkb OUT]
-    foreach driver $pbs {
-        lappend inverse {*}[tiler::via_point $driver IN]
-    }
-    tiler::trunk $inverse [expr {$meet - $band / 2}]
-
-    # Join the parallel outputs of each plate
-    if {$strength > 1} {
-        tiler::join_copies $pbs OUT [tiler::bottom_band $pair]
-        tiler::join_copies [lrange $uppers [expr {$strength + 1}] end] OUT [tiler::top_band $pair]
-    }
+    tiler::trunk [list {*}[tiler::via_point $clkb IN] {*}[tiler::via_point $pa IN]] [expr {$meet + $band / 2}]
+    tiler::trunk [list {*}[tiler::via_point $clkb OUT] {*}[tiler::via_point $pb IN]] [expr {$meet - $band / 2}]
 
     # Find each plate net on the upper crossing's end
     dict set pair PB [tiler::via_point [lindex $uppers 1] OUT]
-    dict set pair PA [tiler::via_point [lindex $uppers [expr {$strength + 1}]] OUT]
+    dict set pair PA [tiler::via_point [lindex $uppers 2] OUT]
     dict set pair box [list $x $y {*}[lrange [tiler::extent [list [dict get $pair nring outer] [dict get $pair pring outer]]] 2 3]]
     return $pair
 }

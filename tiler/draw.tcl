@@ -235,7 +235,6 @@ proc draw::column {index} {
 # towards the other.
 proc draw::nonoverlap_half {kind rail p2b_height clk_height} {
     variable lift
-    namespace path ::draw
     if {$kind eq "p"} {
         set lift 0.58
         for {set index 0} {$index < 21} {incr index} {

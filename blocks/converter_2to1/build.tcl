@@ -159,10 +159,7 @@ foreach {net shifter port height} {P1 0 INB 1.25 P1B 0 IN 1.87 P2 1 INB 2.49 P2B
 
 # Run Q4 from its inverter along S4's input trunk, under the channel
 lassign [dict get $s4 input] ix1 ix2 iy
-lassign [tiler::via_point [dict get $q4 upper] OUT] qx qy
-tiler::via metal1 $qx $qy
-tiler::strap metal2 [list $qx $qy $qx $iy]
-tiler::via metal2 $qx $iy
+lassign [tiler::trunk [tiler::via_point [dict get $q4 upper] OUT] $iy] qx
 tiler::strap metal3 [list $ix2 $iy $qx $iy]
 
 # Run every net's trunk, out to its column beside the array where it has one
