@@ -237,3 +237,65 @@ The amended plan, the one built, added the trunk inverters P1S and P2S, the loca
 The reviewer found sound: the heavy output at ss_cold (0.4775 V nominal and 0.4752 V at worst over 30 seeds, on the schematic), the dead time at ss_cold and VBB 1.0 V on the schematic (7.7 ns and 6.0 ns, 9.1 ns at worst over 30 seeds), every gap positive at ff_hot and VBB 1.1 V over 30 seeds, plates never both high and both low for at most 20.6 ns at ss_cold and VBB 0.9 V, 1.693 V at most across any gate oxide, and ``stopped_output`` at ff_hot below 1 on the schematic. It did not run the extracted layout, the rout bench, ``make test``, mismatch at the hot corners or at VBB 0.9 V beyond the seeds above.
 
 The dead time after extraction is several times the schematic's, because the leaf's wiring (about 10 fF on each loop net) loads pull-ups that are slow at ss -40 C.
+
+Review of the analog leaves
+---------------------------
+
+Row 21 of the shared design review releases the p pair from the mirror's L 8 um rule and measures both pairs with their drains held. Before the current-mirror and differential-pair leaves were drawn, their plan (the architecture's Analog leaves section and the twelve locked rows) was given to one reviewer with the requirements only. The reviewer ran the plan's two study decks and nine decks of its own on the kit's models at the five corners, with up to 300 mismatch seeds at tt, and no layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The plan's p mirror, two pfet_01v8_lvt fingers of W 2 um, L 8 um a side, spreads 4.66 % against 4 %, and 14 of 18 sets of 16 samples fail. More such fingers for area push the ratio at fs 85 C to 1.25.
+     - high, a locked row fails
+     - Length buys the area: four fingers a side, each two devices of W 2 um, L 19.5 um in series, because the kit's lvt model ends at L 20 um.
+     - ``mirror_p_mismatch``: 1.46 % over 16 samples in the run named in doc/leaves.rst (commit a5b0eb6), and 1.47 % over 200 seeds (``studies/run.sh analog_leaf_mismatch.sp tt_mm 27``). ``mirror_p_ratio``: 1.016 at fs_hot.
+   * - A2
+     - The ratio at 0.3 V was never simulated. The plan's p mirror gives 1.048 at fs 85 C against 1.05, and its n mirror (W 2 um, L 4 um, two a side) 0.964 at ss -40 C against 0.95.
+     - high, no margin
+     - The n mirror is four fingers a side of W 2 um, L 8 um, and the p mirror as in A1.
+     - ``mirror_n_ratio`` 0.975 at ss_cold and ``mirror_p_ratio`` 1.016 at fs_hot in that run. ``studies/run.sh analog_leaf_sizes.sp CORNER TEMP`` prints the ratio of the rejected p sizes beside the drawn one.
+   * - A3
+     - The n mirror at the plan's size spreads 3.17 %, so one set of 16 samples in 15 reads above 4 %.
+     - medium
+     - 64 um\ :sup:`2` a side, as in A2.
+     - ``mirror_n_mismatch`` 2.01 % over 16 samples, 1.70 % over 200 seeds. tests/hand.test holds it within a factor of 1.6 of the area law from the plan's 16 um\ :sup:`2` figure.
+   * - A4
+     - Both pairs at the plan's sizes fail their offset rows in some sets of 16 samples: the n pair of two W 2 um, L 2 um fingers a side spreads 1.85 mV and fails 5 of 18 sets, the p pair of two W 20 um, L 2 um spreads 1.72 mV and fails 4 of 18.
+     - high, a locked row fails
+     - Four fingers a side: W 4 um, L 2 um for the n pair and W 20 um, L 2 um for the p pair.
+     - ``pair_n_offset`` 0.77 mV and ``pair_p_offset`` 1.37 mV over 16 samples in that run, 0.83 mV and 1.11 mV over 200 seeds.
+   * - A5
+     - A sigma over 16 samples scatters by about 18 %, and the plan sets no margin for it.
+     - medium
+     - Each spread over 200 seeds is held at three quarters of its limit or less.
+     - The 200-seed figures above are 0.42, 0.37, 0.42 and 0.55 of their limits.
+   * - A6
+     - The plan's p pair figures come from a diode-connected deck and do not reproduce with the drains held.
+     - medium
+     - The benches hold both drains 0.5 V from the rail and servo each gate, and the study decks do the same.
+     - benches/pair_n.sp and benches/pair_p.sp. ``pair_p_weak_inversion`` 21.90 per V at fs_hot.
+   * - A7
+     - A 30 % window around 1/(n UT) passes a diode-connected reading and a held one alike, because the row has 9 % of margin.
+     - medium, weak check
+     - The hand check also compares the bench with the model's own gm/Id at the operating point.
+     - tests/hand.test: within 30 % of 1/(n UT) with n = 1 + gmbs/gm, and within 3 % of the model's gm/Id, at every corner for both pairs.
+   * - A8
+     - With its source at VBB, the p pair needs its gate above VBB for 5 nA at fs 85 C and ff 85 C.
+     - medium, input range
+     - The bench's servo is not limited to the rails, and the datasheet gives the VSG for the amplifier's design.
+     - doc/leaves.rst: VSG -125 mV at fs_hot and -64 mV at ff_hot.
+   * - A9
+     - The plan's leaf table lists no source or body port.
+     - low
+     - Each pair brings out S, and each leaf's schematic has its body as a port (VSUB, VNW), which the ring test cell ties to its ring.
+     - The lvs of mirror_n_ring, mirror_p_ring, pair_n_ring and pair_p_ring.
+
+The reviewer found sound: the offset is the same with the drains held as diode-connected, the n pair's gm/Id is at least 21.76 per V at every corner, a source at the rail is the conservative case, junction leakage moves no figure by more than 0.12 %, and the L 8 um bin edge is smooth. It did not run a layout, an extraction or mismatch away from tt.

@@ -152,10 +152,116 @@ Stopped-clock sink
 
 replica_ring holds two switch_p fingers with their gate, source and n-well on VOUT and their drain on VSS, in an n-tap ring on VOUT. Placed on a converter's output, it sinks the leakage of S1 while the clock is stopped in phase 2, so that VOUT falls instead of rising towards VBB. Its ports are VOUT and VSS. At fs_hot it draws 32 nA from VOUT at half of VBB.
 
+Current mirrors and differential pairs
+--------------------------------------
+
+These four leaves work in weak inversion at a few nA from VBB, for the error amplifier and the PTAT reference. Each holds its two devices as four fingers a side in one row, in the order A B B A A B B A, with a dummy finger at each end whose gate, source and drain are on the rail. Every finger is a separate diffusion island with its source and drain contacted along its whole width, and every active finger carries the same metal: each riser runs past all of the row's tracks, and only its via picks the track. The n leaves use nfet_01v8 and the p leaves pfet_01v8_lvt, because pfet_01v8 needs a VSG of 1.01 V at 10 nA at ss -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Ports
+     - Fingers, each side
+     - Leaf box
+   * - current_mirror_n
+     - IN, OUT, VSS, VSUB
+     - four nfet_01v8 of W 2 um, L 8 um
+     - 27.10 um by 10.80 um, 293 um\ :sup:`2`
+   * - current_mirror_p
+     - IN, OUT, VBB, VNW
+     - four pfet_01v8_lvt fingers, each two devices of W 2 um, L 19.5 um in series
+     - 27.10 um by 42.50 um, 1,152 um\ :sup:`2`
+   * - differential_pair_n
+     - G1, G2, D1, D2, S, VSS, VSUB
+     - four nfet_01v8 of W 4 um, L 2 um
+     - 31.30 um by 9.20 um, 288 um\ :sup:`2`
+   * - differential_pair_p
+     - G1, G2, D1, D2, S, VBB, VNW
+     - four pfet_01v8_lvt of W 20 um, L 2 um
+     - 31.30 um by 25.60 um, 801 um\ :sup:`2`
+
+In a mirror the current runs in y. The sources sit on the rail (VSS or VBB) along the lower edge, one poly bar for each level of the stack crosses all the active fingers, and each bar is contacted beside both ends of the row, where the contacts rise to the IN track. IN (the diode side, A) and OUT (B) are metal2 tracks above the row, IN the lower. In a pair the current runs in x, with every source on the left of its finger. The sources drop to the S track in metal2 under the row, and the rail runs below it. Each gate has its own pad above the finger, and the tracks above the row are G1, G2, D1 and D2 from the bottom. Side 1 is A and side 2 is B. VSUB and VNW are the bodies, which the leaf does not tap.
+
+Each leaf is signed off in a ring test cell that ``tiler::analog_ring`` tiles: the n leaves in a p-tap ring on VSS, the p leaves in an n-tap ring on VBB, with the leaf's rail tied down to the ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test cell
+     - Ports
+     - Area
+   * - mirror_n_ring
+     - IN, OUT, VSS
+     - 383 um\ :sup:`2`
+   * - mirror_p_ring
+     - IN, OUT, VBB
+     - 1,315 um\ :sup:`2`
+   * - pair_n_ring
+     - G1, G2, D1, D2, S, VSS
+     - 392 um\ :sup:`2`
+   * - pair_p_ring
+     - G1, G2, D1, D2, S, VBB
+     - 954 um\ :sup:`2`
+
+The benches drive the test cells as the blocks will use them. A mirror takes 10 nA into IN and holds OUT 0.3 V, 0.15 V and 0.8 V from its rail, and prints the ratio of the currents at each. A pair holds S at its rail and both drains 0.5 V from it. An ideal servo in each testbench sets each gate where its drain carries 5 nA, the offset is the difference of the two gate voltages, and gm/Id is 0.995 % over the change of side 1's gate voltage when its current steps from 5 nA to 5.05 nA. A diode-connected device is never used for gm/Id, because a pfet_01v8_lvt at 5 nA sits at so small a VSG at 85 C that its drain term doubles the reading.
+
+The figures below come from ``taskset -c 0,1 signoff run signoff/leaves.toml`` at commit a5b0eb6 on the extracted test cells, and the margin to the nearer limit is given in parentheses. The table at the end of this datasheet gives every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Ratio at 0.3 V, worst
+     - At 0.15 V, least
+     - At 0.8 V, greatest
+     - Spread, 16 samples at tt
+   * - current_mirror_n
+     - 0.975 at ss_cold (0.025)
+     - 0.952 at ss_cold (0.052)
+     - 1.041 at sf_hot (0.059)
+     - 2.01 % (1.99 points)
+   * - current_mirror_p
+     - 1.016 at fs_hot (0.034)
+     - 0.969 at ss_cold (0.069)
+     - 1.031 at fs_hot (0.069)
+     - 1.46 % (2.54 points)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - gm/Id, least
+     - Offset sigma, 16 samples at tt
+     - Gate at 5 nA, tt
+   * - differential_pair_n
+     - 21.89 per V at sf_hot (1.89)
+     - 0.77 mV (1.23 mV)
+     - VGS 320 mV
+   * - differential_pair_p
+     - 21.90 per V at fs_hot (1.90)
+     - 1.37 mV (0.63 mV)
+     - VSG 166 mV
+
+gm/Id is limited by the slope factor at 85 C, not by the sizes: 1/(n UT) is about 25 per V there, and twice the width gains about 1 %. The p pair's gate must rise above VBB to hold 5 nA with its source at VBB at the fast hot corners (VSG -64 mV at ff_hot and -125 mV at fs_hot), so an amplifier built on it must let its tail pull the common source below VBB by at least that much. The mirrors' diode voltage runs from 313 mV (sf_hot) to 500 mV (ss_cold) for the n mirror, and from 170 mV (fs_hot) to 645 mV (ss_cold) for the p mirror.
+
+Over 200 mismatch seeds at tt on the schematic (``studies/run.sh analog_leaf_mismatch.sp tt_mm 27``) the spreads are 1.70 % and 1.47 % for the n and p mirrors and 0.83 mV and 1.11 mV for the n and p pairs, between 0.37 and 0.55 of their limits. The sign-off's fixed 16 samples read 0.93 to 1.23 times these figures, about as far as a sigma over 16 samples scatters.
+
+The p mirror's size follows from three constraints. A wide lvt diode at fs 85 C sits at a VSG near 0.1 V, under four UT, so its drain leaves saturation and the ratio at 0.3 V rises to 1.18 for four fingers a side of W 4 um, L 8 um. Narrow long fingers raise the VSG, and four of W 1.2 um, L 19 um give 1.024, but their spread is 2.76 % over 200 seeds, and the kit's lvt model ends at L 20 um, so a longer finger is not available. Two devices in series in each finger double the length, and four such fingers of W 2 um give 1.016 and 1.47 %. ``studies/run.sh analog_leaf_sizes.sp fs 85`` prints the three sizes side by side at any corner.
+
+The hand checks in tests/hand.test compare gm/Id with 1/(n UT) at each corner's temperature, where n is 1 + gmbs/gm of the kit's model at the bench's bias (studies/pair_slope.sp). The bench reads 10 % to 19 % under that value at every corner, because the model's subthreshold slope holds more than the body effect, and the test allows 30 %. The same test holds the bench within 3 % of the model's own gm/Id at the operating point, which it meets within 0.5 %. The n mirror's spread is held within a factor of 1.6 of the area law, 3.1 % at 16 um\ :sup:`2` scaled to 64 um\ :sup:`2` (1.55 %).
+
+Common-centroid check
+~~~~~~~~~~~~~~~~~~~~~
+
+You check a matched leaf's view with ``tclsh checks/centroid.tcl FILE.mag ...``. The check reads the .mag text itself, without Magic, and joins touching paint into nets by the layers' connections, stacked contacts included. A finger takes its gate from the poly that touches its channel and its two terminals from the diffusion on its other two sides, so the current may run in x or in y. A finger whose terminals are one net is a dummy. The other fingers form devices by their gate and terminal nets, and each device is named by the labelled nets that the other device does not share (IN and OUT, or G1/D1 and G2/D2). Channels in series on one gate, joined by diffusion that carries no contact, count as one finger, as in current_mirror_p.
+
+A view fails when it does not hold exactly two devices, when a row begins or ends with an active finger, or when the area-weighted centroids of the two devices differ by more than 0.005 um (one grid step) in x or in y. It also fails when the check can't read it, for example a missing or empty file, a missing ``magic`` header, a rect that is not four integers, an unknown line, a view with no channel, or a label that touches no paint of its layer. The check prints the finger order of each row and the centroid of each device, and it exits with 1 unless every view passes. tests/centroid.test runs it on the four leaves, on copies of them reversed end to end, with two fingers swapped or without an end dummy, and on the test leaves that tests/cases/centroid/draw.tcl draws.
+
 Figures at every corner
 -----------------------
 
-The table below is generated from the values that ``signoff run signoff/leaves.toml`` wrote, with ``tclsh doc/spec_table.tcl build/signoff/leaves/spec/values.csv doc/leaves_figures.rst "signoff run signoff/leaves.toml" signoff/leaves.limits.toml signoff/leaves.toml``. The first four rows are locked rows of the leaf specification, and so are the twelve mirror and pair rows after them, whose leaves are not built yet. The others are stretch rows, most without limits, and ``switch_n_drive_ratio`` misses its stretch limit of a quarter (see the design review). The conditions of every row are given in its ``about`` text in signoff/leaves.toml.
+The table below is generated from the values that ``signoff run signoff/leaves.toml`` wrote at commit a5b0eb6, with ``tclsh doc/spec_table.tcl build/signoff/leaves/spec/values.csv doc/leaves_figures.rst "signoff run signoff/leaves.toml" signoff/leaves.limits.toml signoff/leaves.toml``. The first four rows are locked rows of the leaf specification, and so are the twelve mirror and pair rows after them. The others are stretch rows, most without limits, and ``switch_n_drive_ratio`` misses its stretch limit of a quarter (see the design review). The conditions of every row are given in its ``about`` text in signoff/leaves.toml.
 
 .. include:: leaves_figures.rst
 

@@ -28,6 +28,22 @@ namespace eval handtest {
     variable mim_side 10
 
     variable tolerance 0.1
+
+    # Signoff corners of the leaf library, each with its kit corner and temperature in C
+    variable corners {tt {tt 27} ss_cold {ss -40} ff_hot {ff 85} sf_hot {sf 85} fs_hot {fs 85}}
+
+    # Boltzmann constant over the electron charge, in V/K
+    variable boltzmann 8.617333e-5
+
+    # Windows of the pair's gm/Id against 1/(n UT) and against the model's own gm/Id
+    variable slope_tolerance 0.3
+    variable model_tolerance 0.03
+
+    # nfet_01v8 mirror of one W 2 um, L 8 um finger a side: sigma/mean of its ratio at 16 um2
+    # Quoted from the yampa-cells architecture, section "Analog leaves: current mirror and differential pair".
+    variable spread_study {16 0.031}
+    variable mirror_area 64
+    variable spread_factor 1.6
 }
 
 proc handtest::say {text} {
@@ -109,6 +125,39 @@ proc handtest::agrees {value reference tolerance} {
     return [expr {abs($value / $reference - 1) <= $tolerance}]
 }
 
+# Check that a value lies within a factor of its reference, either way
+proc handtest::within {value reference factor} {
+    foreach number [list $value $reference $factor] {
+        if {![support::number $number]} {
+            error "hand: cannot compare '$value' with '$reference' within a factor of '$factor'"
+        }
+    }
+    if {$value <= 0 || $reference <= 0 || $factor <= 1} {
+        error "hand: cannot compare '$value' with '$reference' within a factor of '$factor'"
+    }
+    set ratio [expr {$value / $reference}]
+    return [expr {$ratio >= 1.0 / $factor && $ratio <= $factor}]
+}
+
+# Read one row's figure from what signoff sim printed
+# signoff prints it as "row mirror_n_mismatch, met: 0.0200 (at most 0.04) at tt, sigma/mean of 16 samples".
+proc handtest::row {text name} {
+    set lines [regexp -all -inline -line "^row $name, .*\$" $text]
+    if {[llength $lines] != 1} {
+        error "hand: [llength $lines] lines of row $name, not one"
+    }
+    if {![regexp "^row $name, (met|unmet): (\\S+) " [lindex $lines 0] -> unused value] || ![support::number $value]} {
+        error "hand: unread row $name: [lindex $lines 0]"
+    }
+    return $value
+}
+
+# Give the thermal voltage at a temperature in C
+proc handtest::thermal {celsius} {
+    variable boltzmann
+    return [expr {$boltzmann * ($celsius + 273.15)}]
+}
+
 # Work out the model capacitance of one MIM unit in fF, C = ca (W + dw) (L + dw)
 # The area term is ca W L, and the perimeter term is the rest.
 proc handtest::mim {width length} {
@@ -143,6 +192,19 @@ proc handtest::project {} {
     return $folder
 }
 
+# Run one bench at every corner and over its samples in the copy, giving what it printed
+proc handtest::sim_all {bench} {
+    variable program
+    variable config
+    set folder [handtest::project]
+    handtest::say "running signoff sim $bench"
+    lassign [support::run $folder {*}$program sim $config $bench] status output
+    if {$status != 0} {
+        error "hand: signoff sim $bench exited with status $status: [string range $output end-1500 end]"
+    }
+    return $output
+}
+
 # Run one bench at one corner in the copy and read its figures
 proc handtest::sim {bench corner names} {
     variable program
@@ -170,17 +232,25 @@ proc handtest::once {command} {
     return $result
 }
 
-# Run the on-resistance study at one corner and temperature
-proc handtest::study {corner temperature} {
+# Run a study deck at one corner and temperature, the on-resistance study unless named
+proc handtest::study {corner temperature {deck switch_n_ron.sp} {names {ron_1um_kohm ron_fingers_kohm}}} {
     variable runner
     variable scratch
     set ::env(OMP_NUM_THREADS) 1
-    handtest::say "running studies/run.sh switch_n_ron.sp $corner $temperature"
-    lassign [support::run $scratch sh $runner switch_n_ron.sp $corner $temperature] status output
+    handtest::say "running studies/run.sh $deck $corner $temperature"
+    lassign [support::run $scratch sh $runner $deck $corner $temperature] status output
     if {$status != 0} {
         error "hand: the study at $corner exited with status $status: [string range $output end-1500 end]"
     }
-    return [handtest::readings $output {ron_1um_kohm ron_fingers_kohm}]
+    return [handtest::readings $output $names]
+}
+
+# Run the pair slope study at one signoff corner
+proc handtest::slope {corner} {
+    variable corners
+    lassign [dict get $corners $corner] process temperature
+    return [handtest::study $process $temperature pair_slope.sp \
+        {n_slope_n gm_over_id_model_n n_slope_p gm_over_id_model_p}]
 }
 
 # Write a small shell script into the scratch folder
@@ -431,6 +501,81 @@ namespace eval handtest {
         set ron [dict get [once {handtest::sim switch_n tt {ron_kohm}}] ron_kohm]
         say [format "switch_n ron_kohm at tt %.4f kohm against %.4f kohm for ten fingers alone" $ron $fingers]
         agrees $ron $fingers 0.02
+    } -result 1
+
+    # Pair gm/Id against 1/(n UT), with n = 1 + gmbs/gm from the model at the bench's bias
+
+    test hand-within-1 {just inside and just past either end of the spread window} -body {
+        list [within 2.4799 1.55 $spread_factor] [within 2.4801 1.55 $spread_factor] \
+            [within 0.96876 1.55 $spread_factor] [within 0.96874 1.55 $spread_factor]
+    } -result {1 0 1 0}
+
+    test hand-within-2 {a factor of 2 either way fails the spread window} -body {
+        list [within 3.1 1.55 $spread_factor] [within 0.775 1.55 $spread_factor]
+    } -result {0 0}
+
+    test hand-within-3 {a garbled or zero value cannot be compared} -body {
+        list [catch {within nan 1.55 1.6}] [catch {within 0 1.55 1.6}] [catch {within 1.5 1.55 1.0}]
+    } -result {1 1 1}
+
+    test hand-slope-window-1 {just inside and just past either end of the slope window} -body {
+        list [agrees 38.99 30.0 $slope_tolerance] [agrees 39.01 30.0 $slope_tolerance] \
+            [agrees 21.01 30.0 $slope_tolerance] [agrees 20.99 30.0 $slope_tolerance]
+    } -result {1 0 1 0}
+
+    test hand-slope-window-2 {a factor of 2 either way fails the slope window} -body {
+        list [agrees 60.0 30.0 $slope_tolerance] [agrees 15.0 30.0 $slope_tolerance]
+    } -result {0 0}
+
+    test hand-row-1 {a row's figure among other lines} -body {
+        row "mirror_n tt: ratio=0.989\nrow mirror_n_mismatch, met: 0.02005916 (at most 0.04) at tt, sigma/mean of 16 samples\n" mirror_n_mismatch
+    } -result 0.02005916
+
+    test hand-row-2 {a missing, repeated or garbled row fails} -body {
+        set line "row mirror_n_mismatch, met: 0.02 (at most 0.04) at tt\n"
+        list [catch {row "mirror_n tt: ratio=0.989\n" mirror_n_mismatch} first] $first \
+            [catch {row "$line$line" mirror_n_mismatch} second] $second \
+            [catch {row "row mirror_n_mismatch, not measured: 16 of 16 runs gave no value\n" mirror_n_mismatch} third] $third
+    } -result {1 {hand: 0 lines of row mirror_n_mismatch, not one} 1 {hand: 2 lines of row mirror_n_mismatch, not one} 1 {hand: unread row mirror_n_mismatch: row mirror_n_mismatch, not measured: 16 of 16 runs gave no value}}
+
+    foreach {kind device} {n nfet_01v8 p pfet_01v8_lvt} {
+        test hand-slope-$kind-1 "pair_$kind gm/Id lies within 30 % of 1/(n UT) at every corner" -body {
+            set results {}
+            set output [once [list handtest::sim_all pair_$kind]]
+            dict for {corner point} $corners {
+                set reading [dict get [figures $output pair_$kind $corner {gm_over_id}] gm_over_id]
+                set slope [dict get [once [list handtest::slope $corner]] n_slope_$kind]
+                set hand [expr {1.0 / ($slope * [thermal [lindex $point 1]])}]
+                say [format "pair_$kind %s: gm/Id %.2f 1/V against 1/(n UT) %.2f 1/V with n %.3f, %+.1f %%" \
+                    $corner $reading $hand $slope [expr {100 * ($reading / $hand - 1)}]]
+                lappend results $corner [agrees $reading $hand $slope_tolerance]
+            }
+            set results
+        } -result {tt 1 ss_cold 1 ff_hot 1 sf_hot 1 fs_hot 1}
+
+        test hand-slope-$kind-2 "pair_$kind gm/Id lies within 3 % of the model's own gm/Id at every corner" -body {
+            set results {}
+            set output [once [list handtest::sim_all pair_$kind]]
+            foreach corner [dict keys $corners] {
+                set reading [dict get [figures $output pair_$kind $corner {gm_over_id}] gm_over_id]
+                set model [dict get [once [list handtest::slope $corner]] gm_over_id_model_$kind]
+                say [format "pair_$kind %s: gm/Id %.3f 1/V from the step against %.3f 1/V at the operating point" \
+                    $corner $reading $model]
+                lappend results $corner [agrees $reading $model $model_tolerance]
+            }
+            set results
+        } -result {tt 1 ss_cold 1 ff_hot 1 sf_hot 1 fs_hot 1}
+    }
+
+    # Mirror spread against the area law, sigma in proportion to 1/sqrt(W L)
+
+    test hand-spread-1 {mirror_n spread lies within a factor of 1.6 of the area law from the study's 16 um2 figure} -body {
+        lassign $spread_study area spread
+        set hand [expr {$spread * sqrt($area / double($mirror_area))}]
+        set reading [row [once {handtest::sim_all mirror_n}] mirror_n_mismatch]
+        say [format "mirror_n sigma/mean %.4f over 16 samples against %.4f from the area law at %g um2 a side" \
+            $reading $hand $mirror_area]
+        within $reading $hand $spread_factor
     } -result 1
 
     # Keep the copies and logs only when a case failed

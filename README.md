@@ -1,6 +1,6 @@
 # yampa-cells
 
-yampa-cells is a SKY130 library of hand-drawn Magic leaf cells for harvester power management, and of the blocks that Magic Tcl scripts tile from them. The leaves are switch fingers and their drivers, MIM capacitor units and dummies, guard-ring segments, and the converter's clock path: a non-overlap generator, a level shifter and a gate booster. The first block is a two-phase 2:1 switched-capacitor step-down converter that runs from a 1.0 V backup rail. Its schematic (blocks/converter_2to1/converter_2to1.spice) meets its specification at every corner. Its layout, tiled by blocks/converter_2to1/build.tcl, is clean in DRC and LVS and meets every locked row of its specification after extraction. While its clock is stopped, in either level, the converter must keep VOUT at or below half of VBB, which the stopped-clock sink (replica_ring) on VOUT does by sinking the leakage of S1, and VBOOST must stay at or below 1.8 V when the clock restarts.
+yampa-cells is a SKY130 library of hand-drawn Magic leaf cells for harvester power management, and of the blocks that Magic Tcl scripts tile from them. The leaves are switch fingers and their drivers, MIM capacitor units and dummies, guard-ring segments, the converter's clock path (a non-overlap generator, a level shifter and a gate booster), and matched current mirrors and differential pairs for the analog blocks. The first block is a two-phase 2:1 switched-capacitor step-down converter that runs from a 1.0 V backup rail. Its schematic (blocks/converter_2to1/converter_2to1.spice) meets its specification at every corner. Its layout, tiled by blocks/converter_2to1/build.tcl, is clean in DRC and LVS and meets every locked row of its specification after extraction. While its clock is stopped, in either level, the converter must keep VOUT at or below half of VBB, which the stopped-clock sink (replica_ring) on VOUT does by sinking the leakage of S1, and VBOOST must stay at or below 1.8 V when the clock restarts.
 
 Every leaf is drawn with Magic's own box, paint and label commands. Its draw script (leaves/NAME.tcl) is the source, and the .mag beside it is the view that the script writes. Each leaf has a SPICE schematic (leaves/NAME.spice) written apart from its layout. Transistor leaves carry no taps, so they are signed off inside test cells that the tiler closes in guard rings.
 
@@ -23,7 +23,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 | Folder | Contents |
 |---|---|
 | leaves/ | Leaf draw scripts, their .mag views and their schematics |
-| tiler/ | Magic Tcl procedures that place leaves, close rings, run straps and label ports |
+| tiler/ | Magic Tcl procedures that place leaves, close rings, run straps and label ports, and that draw the matched rows of the analog leaves |
+| checks/ | The common-centroid check of the matched leaves, `tclsh checks/centroid.tcl FILE.mag ...` |
 | blocks/ | Each block's floorplan script (build.tcl) and its schematic, written apart from the layout |
 | model/ | The converter's output-resistance hand model in Tcl |
 | cells/ | Test cells built by the tiler, with their schematics |
@@ -48,6 +49,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 | mim_dummy | an edge strip with both plates on VSS |
 | guard_ptap, guard_ptap_corner | straight and corner segments of a p-tap ring |
 | guard_ntap, guard_ntap_corner | straight and corner segments of an n-tap ring |
+| current_mirror_n | a 1:1 nfet_01v8 mirror, four fingers of W 2 um, L 8 um a side in a common-centroid row with an end dummy each side |
+| current_mirror_p | a 1:1 pfet_01v8_lvt mirror, four fingers a side, each two devices of W 2 um, L 19.5 um in series |
+| differential_pair_n | an nfet_01v8 pair on a common source, four fingers of W 4 um, L 2 um a side |
+| differential_pair_p | a pfet_01v8_lvt pair on a common source, four fingers of W 20 um, L 2 um a side |
 
 Logic leaves are drawn as an n half and a p half. `tiler::pair` places the n half in a p-tap ring and the p half above it in an n-tap ring, and joins the nets that both halves carry with straight metal2 crossings, so each such port sits at the same x in both halves. The drawing helpers in tiler/draw.tcl paint the minimum device column that the switch driver uses.
 
@@ -65,6 +70,8 @@ A switch is tiled as a column. Its fingers form a row, and one driver per ten fi
 | booster_ring | the gate booster: three plate-driver inverters, the cross-coupled pair and a 3 by 3 MIM array |
 | replica_ring | the stopped-clock sink, two switch_p fingers held off with gate, source and well on VOUT |
 | mim_array | three rows of three mim_units, strapped to TOP and BOT, inside a ring of mim_dummy strips |
+| mirror_n_ring, mirror_p_ring | a current mirror in a p-tap ring on VSS or an n-tap ring on VBB, with the ports IN, OUT and the ring's supply |
+| pair_n_ring, pair_p_ring | a differential pair in a p-tap ring on VSS or an n-tap ring on VBB, with the ports G1, G2, D1, D2, S and the ring's supply |
 
 The switch test cells have the ports A, B, IN, VDRV and VSS. The switch conducts between A and B. Its n-tap ring is VDRV, which also supplies the driver, and its p-tap ring is VSS.
 
