@@ -298,12 +298,12 @@ proc draw::nonoverlap_half {kind rail p2b_height clk_height} {
     set lift 0.0
 }
 
-# Draw a long device with its current in y, at a column's left edge x0
-# The diffusion starts 0.40 um in, with the source strip at the bottom, the drain
-# strip at the top and the gate contacted in a strip 0.25 um right of the
-# diffusion. The kind's contact, li, mcon and metal1 cover each strip. Returns
-# the strips' metal1 boxes: source, drain, gate.
-proc draw::long_device {channel x0 width length} {
+# Draw a long device with its current in y, at a column's left edge x0 and a base y0
+# The diffusion starts 0.40 um in and 0.34 um up, with the source strip at the
+# bottom, the drain strip at the top and the gate contacted in a strip 0.25 um
+# right of the diffusion. The kind's contact, li, mcon and metal1 cover each
+# strip. Returns the strips' metal1 boxes: source, drain, gate.
+proc draw::long_device {channel x0 y0 width length} {
     switch -- $channel {
         pfet - pfetlvt { lassign {pdiff pdiffc} diff contact }
         nfet - nfetlvt { lassign {ndiff ndiffc} diff contact }
@@ -311,18 +311,19 @@ proc draw::long_device {channel x0 width length} {
     }
     set left [expr {$x0 + 0.40}]
     set right [expr {$left + $width}]
-    set gate_low 0.64
+    set bottom [expr {$y0 + 0.34}]
+    set gate_low [expr {$y0 + 0.64}]
     set gate_high [expr {$gate_low + $length}]
     set top [expr {$gate_high + 0.30}]
-    draw::rect $diff $left 0.34 $right $top
+    draw::rect $diff $left $bottom $right $top
     draw::rect poly [expr {$left - 0.13}] $gate_low [expr {$right + 0.50}] $gate_high
     draw::rect $channel $left $gate_low $right $gate_high
-    analog::strip $contact [expr {$left + 0.10}] 0.40 [expr {$right - 0.10}] 0.57
+    analog::strip $contact [expr {$left + 0.10}] [expr {$bottom + 0.06}] [expr {$right - 0.10}] [expr {$bottom + 0.23}]
     analog::strip $contact [expr {$left + 0.10}] [expr {$top - 0.23}] [expr {$right - 0.10}] [expr {$top - 0.06}]
     set head [expr {$right + 0.25}]
     analog::strip polycont $head [expr {$gate_low + 0.10}] [expr {$head + 0.17}] [expr {$gate_high - 0.10}]
     return [list \
-        [list [expr {$left + 0.04}] 0.37 [expr {$right - 0.04}] 0.60] \
+        [list [expr {$left + 0.04}] [expr {$bottom + 0.03}] [expr {$right - 0.04}] [expr {$bottom + 0.26}]] \
         [list [expr {$left + 0.04}] [expr {$top - 0.26}] [expr {$right - 0.04}] [expr {$top - 0.03}]] \
         [list [expr {$head - 0.03}] [expr {$gate_low + 0.04}] [expr {$head + 0.20}] [expr {$gate_high - 0.04}]]]
 }
