@@ -65,11 +65,15 @@ meas tran ivbb_high avg i(vbb) from=$&t0 to=$&restart_high
 let t0 = restart_low - hold/2
 meas tran ivbb_low avg i(vbb) from=$&t0 to=$&restart_low
 
-* Find the highest VBOOST over twenty periods after each restart
+* Find the highest VBOOST and plates over twenty periods after each restart
 let t1 = restart_high + 20*period
 meas tran vboost_high_max max v(xdut.vboost) from=$&restart_high to=$&t1
+meas tran top_high_max max v(xdut.top) from=$&restart_high to=$&t1
+meas tran bot_high_max max v(xdut.bot) from=$&restart_high to=$&t1
 let t1 = restart_low + 20*period
 meas tran vboost_low_max max v(xdut.vboost) from=$&restart_low to=$&t1
+meas tran top_low_max max v(xdut.top) from=$&restart_low to=$&t1
+meas tran bot_low_max max v(xdut.bot) from=$&restart_low to=$&t1
 
 * Take the worse stop for each figure, and report currents as positive nA
 let vbb_final = v(vbb)[length(v(vbb))-1]
@@ -92,6 +96,18 @@ let vout_stop_rise_mv = (vout_high_end - vout_high_start)/1m
 if vout_low_end - vout_low_start > vout_high_end - vout_high_start
   let vout_stop_rise_mv = (vout_low_end - vout_low_start)/1m
 end
+let top_restart_max_v = top_high_max
+if top_low_max > top_high_max
+  let top_restart_max_v = top_low_max
+end
+let bot_restart_max_v = bot_high_max
+if bot_low_max > bot_high_max
+  let bot_restart_max_v = bot_low_max
+end
+let plate_restart_max_v = top_restart_max_v
+if bot_restart_max_v > top_restart_max_v
+  let plate_restart_max_v = bot_restart_max_v
+end
 let vout_before_v = vout_before
 echo "vout_before_v = $&vout_before_v"
 echo "vout_stop_max_v = $&vout_stop_max_v"
@@ -101,5 +117,50 @@ echo "iin_stop_high_na = $&iin_stop_high_na"
 echo "iin_stop_low_na = $&iin_stop_low_na"
 echo "iin_stop_na = $&iin_stop_na"
 echo "vboost_restart_max_v = $&vboost_restart_max_v"
+echo "top_restart_max_v = $&top_restart_max_v"
+echo "bot_restart_max_v = $&bot_restart_max_v"
+echo "plate_restart_max_v = $&plate_restart_max_v"
+
+* Turn off the transient fallback of op.
+* When Newton, gmin and source stepping all fail, it returns the state 10 us after a cold start, with VOUT still near 0 V.
+optran 1 1 1 0 10u 0
+
+* Solve the held state with CLK high.
+* op reads each source at time 0, where VBB and the free clock are still 0 V, so both get a DC value.
+echo "held: operating point with CLK high"
+alter vbb dc = $&vbb_final
+alter vfree dc = $&vbb_final
+op
+let vout_held_high_v = v(vout)
+let top_held_high_v = v(xdut.top)
+let bot_held_high_v = v(xdut.bot)
+let vboost_held_high_v = v(xdut.vboost)
+echo "vout_held_high_v = $&vout_held_high_v"
+echo "top_held_high_v = $&top_held_high_v"
+echo "bot_held_high_v = $&bot_held_high_v"
+echo "vboost_held_high_v = $&vboost_held_high_v"
+
+* Keep the high VOUT in a shell variable, because the next op opens a plot of its own
+set vout_held_high = $&vout_held_high_v
+
+* Solve the held state with CLK low
+echo "held: operating point with CLK low"
+alter vfree dc = 0
+op
+let vout_held_low_v = v(vout)
+let top_held_low_v = v(xdut.top)
+let bot_held_low_v = v(xdut.bot)
+let vboost_held_low_v = v(xdut.vboost)
+echo "vout_held_low_v = $&vout_held_low_v"
+echo "top_held_low_v = $&top_held_low_v"
+echo "bot_held_low_v = $&bot_held_low_v"
+echo "vboost_held_low_v = $&vboost_held_low_v"
+
+* Take the higher held VOUT over VBB/2
+let vout_held_ratio = $vout_held_high/(v(vbb)/2)
+if vout_held_low_v > $vout_held_high
+  let vout_held_ratio = vout_held_low_v/(v(vbb)/2)
+end
+echo "vout_held_ratio = $&vout_held_ratio"
 .endc
 .end

@@ -262,9 +262,9 @@ The heavy bench prints the time of each switch-gate edge after its clock edge, a
 Stopping the clock
 ~~~~~~~~~~~~~~~~~~
 
-The clock can stop in either level. S1's leakage then charges VOUT, and the four sink fingers draw more than S1 leaks, so VOUT falls towards VSS during a stop and the restart is a cold start. benches/converter_stopped.sp starts the unloaded block, stops CLK for 1 ms held high, restarts it, and stops it for 1 ms held low. doc/stopped_bench.md describes the bench and the checks of its measurements.
+The clock can stop in either level. S1's leakage then charges VOUT, and the four sink fingers draw more than S1 leaks, so VOUT falls towards VSS during a stop and the restart is a cold start. benches/converter_stopped.sp starts the unloaded block, stops CLK for 1 ms held high, restarts it, and stops it for 1 ms held low. It prints the highest VBOOST, TOP and BOT after each restart. After the transient it solves the operating points with CLK held at VBB and at 0 V, which give the end state of a stop of any length, and prints VOUT, TOP, BOT and VBOOST in each. doc/stopped_bench.md describes the bench and the checks of its measurements.
 
-The VBB current during a stop is at most 42.4 nA at fs_hot and ff_hot with VBB 1.1 V over the 8 mismatch samples, so there is no shoot-through, and the row ``stopped_supply`` holds it to the 150 nA no-load limit. VOUT falls through both stops, by at least 294.4 mV over a stop, which the row ``stopped_decay`` checks. VBOOST after a restart peaks at 1.592 V at worst, against the 1.8 V rating. These figures come from the run named under Specification. The first layout's run gave 46.2 nA, 325.6 mV and 1.561 V.
+The VBB current during a stop is at most 42.4 nA at fs_hot and ff_hot with VBB 1.1 V over the 8 mismatch samples, so there is no shoot-through, and the row ``stopped_supply`` holds it to the 150 nA no-load limit. VOUT falls through both stops, by at least 294.4 mV over a stop, which the row ``stopped_decay`` checks. VBOOST after a restart peaks at 1.592 V at worst, against the 1.8 V rating. These figures come from the run named under Specification. The first layout's run gave 46.2 nA, 325.6 mV and 1.561 V. After a restart TOP and BOT peak at 1.307 V at worst (row ``stopped_plates``, against 1.8 V), and the held VOUT is at most 0.0012 of VBB/2 (row ``stopped_held``). These two figures come from ``signoff sim signoff/converter_2to1.toml stopped --corner fs_hot,ff_hot --at vdd=1.1 --samples 8`` on the block at commit 6458670, over the same corners and samples. In both held states at these corners VBOOST has collapsed, TOP sits at VBB and BOT near VSS.
 
 ``stopped_output`` compares the highest VOUT of a stop with VBB/2, and that highest VOUT is the first instant of the stop. There VOUT is still at the running output's phase-2 level, about half of the no-load ripple above the running mean, because the sink fingers and the booster draw current from VOUT while the clock runs, and the mean sits only 1.5 mV below VBB/2. That is 0.5541 V at ff_hot (sample 4), 4.1 mV above VBB/2, so the row misses by 0.0075, and all 16 samples end above 1. The row stays open in signoff/pending with that figure. S1's leakage does not lift VOUT during a stop.
 

@@ -172,6 +172,7 @@ rect 1080 93 1114 127
 rect 1206 93 1240 127
 rect 1312 93 1346 127
 << metal1 >>
+rect 940 368 1352 420
 rect 19 288 83 340
 rect 28 254 74 288
 rect 28 234 118 254
@@ -236,7 +237,7 @@ rect 1200 127 1246 139
 rect 1200 93 1206 127
 rect 1240 93 1246 127
 rect 1200 52 1246 93
-rect 1306 127 1352 340
+rect 1306 127 1352 368
 rect 1306 93 1312 127
 rect 1346 93 1352 127
 rect 1306 81 1352 93
@@ -270,7 +271,7 @@ rlabel metal1 842 288 888 340 0 TB
 port 6 nsew
 rlabel metal1 1074 288 1120 340 0 STOP
 port 7 nsew
-rlabel metal1 1306 288 1352 340 0 SINK
+rlabel metal1 940 368 1004 420 0 SINK
 port 8 nsew
 << properties >>
 string FIXED_BBOX 0 0 1392 470

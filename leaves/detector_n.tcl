@@ -30,9 +30,16 @@ draw::wire [draw::drain_point [draw::column 2]] [draw::gate_point [draw::column 
 draw::rail VSS [draw::column 6]
 draw::riser_pin P1 [draw::column 0]
 draw::riser_pin P2 [draw::column 3]
-foreach {net index} {TA 0 RUN 2 TB 3 STOP 4 SINK 5} {
+foreach {net index} {TA 0 RUN 2 TB 3 STOP 4} {
     draw::drain_pin $net [draw::column $index]
 }
+
+# Bring SINK out to the left of its drain, above the other pins and past STOP's crossing
+# The block runs metal2 columns over this half's right edge, so no via may land on the last column.
+set left [expr {[draw::column 4] + 0.06}]
+draw::rect metal1 $left 1.84 [expr {[draw::column 5] + 0.96}] 2.10
+draw::rect metal1 [expr {[draw::column 5] + 0.73}] 1.44 [expr {[draw::column 5] + 0.96}] 2.10
+draw::pin SINK metal1 $left 1.84 [expr {$left + 0.32}] 2.10
 
 tiler::abutment 0 0 [tiler::um [draw::column 6]] [tiler::um 2.35]
 tiler::finish leaves/detector_n.tcl

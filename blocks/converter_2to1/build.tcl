@@ -70,7 +70,7 @@ set lower [tiler::extent [list [dict get $s3 box] [dict get $s1 box] [dict get $
 
 # Set the channel of trunks above it, one trunk per net
 # Nets of the lower row sit at the bottom and nets of the upper row at the top, so that risers from the two rows seldom pass one another.
-set trunks {VOUT TOP BOT VSS VBB VBOOST P1S P2S L3 CLK PA L2 PB N1 N2}
+set trunks {VOUT TOP BOT VSS VBB VBOOST P1S P2S L3 CLK PA L2 PB N1 N2 SINK}
 set pitch [tiler::um 0.715]
 set base [expr {[lindex $lower 3] + [tiler::um 1.2]}]
 set level [dict create]
@@ -79,7 +79,7 @@ foreach net $trunks {
     incr base $pitch
 }
 
-# Place the clock path in the upper row: plate drivers, non-overlap generator, level shifters, the stopped-clock sink and the booster pair
+# Place the clock path in the upper row: plate drivers, non-overlap generator, level shifters, the stopped-clock sink, its clock-loss detector and the booster pair
 set y [expr {$base + [tiler::um 0.6]}]
 set x [tiler::um 1.0]
 set plates [tiler::plate_drivers $x $y]
@@ -91,7 +91,13 @@ set shifters [tiler::pair level_shifter_n level_shifter_p [expr {$x + $band}] [e
 set box [tiler::extent [list [dict get $shifters nring outer] [dict get $shifters pring outer]]]
 set replica [tiler::replica_group $replica_fingers [expr {[lindex $box 2] + $gap}] $y]
 set booster [tiler::booster_pair [expr {[lindex [dict get $replica box] 2] + $gap}] $y $booster_pairs]
-set upper [tiler::extent [list [dict get $plates box] $box [dict get $replica box] [dict get $booster box]]]
+
+# Place the clock-loss detector last, under the array's right-hand columns
+# Its right-hand part holds no metal2, so the columns' metal2 passes over it.
+set x [expr {[lindex [dict get $booster box] 2] + $gap}]
+set detector [tiler::pair detector_n detector_p [expr {$x + $band}] [expr {$y + $band}] VSS VBB]
+set detector_box [tiler::extent [list [dict get $detector nring outer] [dict get $detector pring outer]]]
+set upper [tiler::extent [list [dict get $plates box] $box [dict get $replica box] $detector_box [dict get $booster box]]]
 set strip [tiler::extent [list $lower $upper]]
 
 # Place the MIM array above, wide enough to leave the climbing routes beside the strip
@@ -122,16 +128,18 @@ dict set pins VOUT [list [rail $s3 D 0.9] [rail $s2 D 0.9] \
 dict set pins VSS [list [side [dict get $s3 nring] 1 0.9] [side [dict get $s2 nring] 1 0.9] [rail $s4 S 0.2] \
     [side [dict get $s4 nring] 1 0.9] [side [dict get $s1 nring] 0 0.9] [side [dict get $booster nring] 2 0.02] \
     [side [dict get $q4 nring] 3 0.85] [side [dict get $plates nring] 0 0.9] [side [dict get $nonoverlap nring] 0 0.02] [side [dict get $shifters nring] 0 0.99] \
-    [along [tiler::pin [lindex [dict get $replica row] end] D] 0.8]]
+    [side [dict get $detector nring] 0 0.02]]
 dict set pins VBB [list [side [dict get $s1 pring] 2 0.9] [source_strap $s1 1 2.0] [side [dict get $s4 pring] 2 0.95] [side [dict get $q4 pring] 2 0.9] \
-    [side [dict get $plates pring] 2 0.02] [side [dict get $nonoverlap pring] 2 0.1]]
+    [side [dict get $plates pring] 2 0.02] [side [dict get $nonoverlap pring] 2 0.1] [side [dict get $detector pring] 2 0.25]]
 dict set pins VBOOST [list [side [dict get $s3 pring] 2 0.9] [side [dict get $s2 pring] 2 0.9] \
     [side [dict get $shifters pring] 2 0.52] [side [dict get $booster pring] 2 0.95]]
 dict set pins CLK [list [at $non CLK] [at [lindex [dict get $plates lowers] 0] IN]]
 dict set pins PA [list [list {*}[dict get $plates PA] metal2]]
 dict set pins PB [list [list {*}[dict get $plates PB] metal2]]
-dict set pins P1S [list [at $non P1S] [switch_input $s1 0]]
-dict set pins P2S [list [at $non P2S] [at [dict get $q4 upper] IN]]
+set det [dict get $detector lower]
+dict set pins P1S [list [at $non P1S] [switch_input $s1 0] [at $det P1 metal1]]
+dict set pins P2S [list [at $non P2S] [at [dict get $q4 upper] IN] [at $det P2 metal1]]
+dict set pins SINK [list [along [tiler::pin [lindex [dict get $replica row] end] D] 0.8] [at $det SINK metal1]]
 dict set pins L2 [list [at [lindex $ls 0] OUT] [switch_input $s2 1]]
 dict set pins L3 [list [at [lindex $ls 1] OUT] [switch_input $s3 1]]
 

@@ -106,11 +106,15 @@ XCH4 VOUT VBOOST mim_unit
 XCH5 VOUT VBOOST mim_unit
 XCH6 VOUT VBOOST mim_unit
 
-* Stopped-clock sink, two off fingers from VOUT to VSS for each finger of S1
-XR1 VOUT VOUT VSS VOUT switch_p_finger
-XR2 VOUT VOUT VSS VOUT switch_p_finger
-XR3 VOUT VOUT VSS VOUT switch_p_finger
-XR4 VOUT VOUT VSS VOUT switch_p_finger
+* Stopped-clock sink, two off fingers from VOUT to SINK for each finger of S1
+XR1 VOUT VOUT SINK VOUT switch_p_finger
+XR2 VOUT VOUT SINK VOUT switch_p_finger
+XR3 VOUT VOUT SINK VOUT switch_p_finger
+XR4 VOUT VOUT SINK VOUT switch_p_finger
+
+* Clock-loss detector on the phase trunks, which ties SINK to VSS once the clock has stopped
+XDETN P1S P2S DTA DTB DRUN DSTOP SINK VSS detector_n
+XDETP DTA DTB DRUN DSTOP VBB detector_p
 
 * Flying capacitor, bottom plates on TOP
 XCF1 BOT TOP mim_unit

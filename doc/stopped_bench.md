@@ -1,6 +1,15 @@
 # Stopped-clock testbench
 
-When CLK stops, the converter must keep VOUT at or below VBB/2 in either clock level, and VBOOST must stay at or below 1.8 V when CLK restarts. The stopped-clock sink on VOUT (four switch_p fingers held off, two for each finger of S1) holds VOUT down against the leakage of S1. benches/converter_stopped.sp checks both rows of signoff/converter_2to1.toml, stopped_output and stopped_restart, at fs_hot and ff_hot with VBB at 1.1 V and 8 mismatch samples.
+When CLK stops, the converter must keep VOUT at or below VBB/2 in either clock level, and VBOOST and the flying-capacitor plates TOP and BOT must stay at or below 1.8 V when CLK restarts. The stopped-clock sink on VOUT (four switch_p fingers held off, two for each finger of S1) holds VOUT down against the leakage of S1. benches/converter_stopped.sp prints the figures of six rows of signoff/converter_2to1.toml, each judged at fs_hot and ff_hot with VBB at 1.1 V over 8 mismatch samples.
+
+| Row | Figure | Limit |
+|---|---|---|
+| stopped_output | vout_stop_ratio | at most 1.0 |
+| stopped_restart | vboost_restart_max_v | at most 1.8 V |
+| stopped_supply | iin_stop_na | at most 150 nA |
+| stopped_decay | vout_stop_rise_mv | at most 0 mV |
+| stopped_plates | plate_restart_max_v | at most 1.8 V |
+| stopped_held | vout_held_ratio | at most 1.0 |
 
 ## Sequence
 
@@ -14,8 +23,13 @@ The bench starts the unloaded converter cold with `uic`, runs it at `fclk` (100 
 | Run, 20 periods | running | 1407 us to 1607 us |
 | Second stop | held low | 1607 us to 2612 us |
 | Run, 20 periods | running | 2612 us to 2812 us |
+| Operating points | held high, then held low | after the transient |
 
 Each stop holds CLK for 1 ms beyond the half period that follows its last edge, so 200 edges are missed. CLK is a behavioural source that takes a free-running pulse source and overrides it with two gate sources. Each gate switches a quarter period into a phase of the same level, so CLK has no glitch, and each restart edge falls where the free clock would have put it.
+
+A stop of 1 ms is not the worst case, because VOUT is still falling when CLK restarts. After the transient, the bench therefore solves two operating points with CLK held at VBB and then at 0 V, which give the end state of a stop of any length. The DC values of VBB and of the free-running clock are set with `alter` (VBB to its final value, the clock to VBB and then to 0 V), and the gate sources stand at 0 V at DC, so CLK follows the free clock. op otherwise reads every source at time 0, where VBB is still 0 V. The alters come after the transient, so the cold start is unchanged.
+
+Before the operating points, the bench turns off the transient fallback of op with `optran 1 1 1 0 10u 0`. When Newton iteration, gmin stepping and source stepping all fail, ngspice would otherwise return the state 10 us after a cold start, where VOUT is still near 0 V, and report it only in a note. With the fallback off, a held state that does not converge ends the run with an ngspice error and prints no held figure. In every run listed under Results, both operating points converged by Newton iteration alone, and no run log mentions gmin or source stepping.
 
 ## Figures
 
@@ -28,8 +42,15 @@ Each stop holds CLK for 1 ms beyond the half period that follows its last edge, 
 | iin_stop_high_na, iin_stop_low_na | nA | mean VBB current over the second half of each stop, positive into the block |
 | iin_stop_na | nA | the larger of the two stop currents |
 | vboost_restart_max_v | V | highest VBOOST over 20 periods after either restart |
+| top_restart_max_v, bot_restart_max_v | V | highest TOP and highest BOT over 20 periods after either restart |
+| plate_restart_max_v | V | the larger of top_restart_max_v and bot_restart_max_v |
+| vout_held_high_v, top_held_high_v, bot_held_high_v, vboost_held_high_v | V | VOUT, TOP, BOT and VBOOST at the operating point with CLK held at VBB |
+| vout_held_low_v, top_held_low_v, bot_held_low_v, vboost_held_low_v | V | the same with CLK held at 0 V |
+| vout_held_ratio | | the larger of the two held VOUT values over VBB/2 |
 
 The half period after the last edge is ordinary operation, and the bench leaves it out of the stop window. Measured from the last edge, the figure would pick up that edge's ripple peak (0.5494 V, a ratio of 0.9988, at fs_hot and 0.5499 V, a ratio of 0.9999, at ff_hot on the schematic). The current is averaged over the second half of each stop, after the last edge's charge has settled.
+
+The plate figures carry no block name, so the 3:2 converter's bench can print the same figures for its four plates.
 
 ## Running it
 
@@ -43,7 +64,68 @@ The transient uses a step and maximum step of an eightieth of a period (125 ns),
 
 ## Results
 
-On the block as signed off, ``taskset -c 0,1 signoff run signoff/converter_2to1.toml`` at commit f764438 gives, over the 8 mismatch samples at each corner with VBB 1.1 V:
+The figures below come from the block at commit 6458670 with this bench. The samples-0 runs were made one corner at a time, on the schematic and on the extracted layout, with these commands and the same with `--corner ff_hot`:
+
+    signoff sim signoff/converter_2to1.toml stopped --corner fs_hot --at vdd=1.1 --samples 0 --schematic
+    signoff sim signoff/converter_2to1.toml stopped --corner fs_hot --at vdd=1.1 --samples 0
+
+| Figure | fs_hot, schematic | ff_hot, schematic | fs_hot, extracted | ff_hot, extracted |
+|---|---|---|---|---|
+| vout_before_v | 0.5461 | 0.5482 | 0.5464 | 0.5484 |
+| vout_stop_max_v | 0.5473 | 0.5485 | 0.5513 | 0.5535 |
+| vout_stop_ratio | 0.9952 | 0.9972 | 1.0025 | 1.0064 |
+| vout_stop_rise_mv | -482.2 | -391.7 | -486.1 | -379.6 |
+| iin_stop_high_na | 1.068 | 2.181 | 1.071 | 2.708 |
+| iin_stop_low_na | 39.55 | 11.84 | 39.54 | 11.78 |
+| iin_stop_na | 39.55 | 11.84 | 39.54 | 11.78 |
+| vboost_restart_max_v | 1.620 | 1.677 | 1.567 | 1.583 |
+| top_restart_max_v | 1.364 | 1.312 | 1.261 | 1.307 |
+| bot_restart_max_v | 1.031 | 0.967 | 0.970 | 0.791 |
+| plate_restart_max_v | 1.364 | 1.312 | 1.261 | 1.307 |
+| vout_held_high_v | 1.20e-5 | 5.53e-4 | 1.20e-5 | 5.53e-4 |
+| top_held_high_v | 1.1000 | 1.1000 | 1.1000 | 1.1000 |
+| bot_held_high_v | 5.71e-6 | 2.75e-4 | 4.58e-6 | 2.70e-4 |
+| vboost_held_high_v | 2.92e-6 | 8.82e-5 | 1.52e-6 | 7.89e-5 |
+| vout_held_low_v | 1.20e-5 | 5.50e-4 | 1.20e-5 | 5.50e-4 |
+| top_held_low_v | 1.1000 | 1.0988 | 1.0999 | 1.0988 |
+| bot_held_low_v | 2.85e-12 | 1.39e-9 | 2.85e-12 | 1.39e-9 |
+| vboost_held_low_v | 2.92e-6 | 8.77e-5 | 1.52e-6 | 7.85e-5 |
+| vout_held_ratio | 2.18e-5 | 1.01e-3 | 2.18e-5 | 1.01e-3 |
+
+The mismatch figures, on the extracted layout, come from this command:
+
+    signoff sim signoff/converter_2to1.toml stopped --corner fs_hot,ff_hot --at vdd=1.1 --samples 8 -j 2
+
+| Figure | fs_hot | ff_hot |
+|---|---|---|
+| vout_before_v | 0.5463 to 0.5468 | 0.5483 to 0.5486 |
+| vout_stop_max_v | 0.5506 to 0.5530 | 0.5531 to 0.5541 |
+| vout_stop_ratio | 1.0010 to 1.0054 | 1.0057 to 1.0075 |
+| vout_stop_rise_mv | -495.7 to -453.9 | -420.8 to -294.4 |
+| iin_stop_high_na | 0.993 to 1.294 | 2.196 to 3.483 |
+| iin_stop_low_na | 37.47 to 42.42 | 11.24 to 12.74 |
+| iin_stop_na | 37.47 to 42.42 | 11.24 to 12.74 |
+| vboost_restart_max_v | 1.565 to 1.568 | 1.571 to 1.592 |
+| top_restart_max_v | 1.254 to 1.269 | 1.288 to 1.307 |
+| bot_restart_max_v | 0.937 to 1.004 | 0.697 to 0.836 |
+| plate_restart_max_v | 1.254 to 1.269 | 1.288 to 1.307 |
+| vout_held_high_v | 1.01e-5 to 1.44e-5 | 4.70e-4 to 6.57e-4 |
+| top_held_high_v | 1.1000 | 1.1000 |
+| bot_held_high_v | 4.19e-6 to 6.33e-6 | 2.38e-4 to 3.56e-4 |
+| vboost_held_high_v | 1.10e-6 to 1.97e-6 | 5.81e-5 to 1.09e-4 |
+| vout_held_low_v | 1.01e-5 to 1.44e-5 | 4.67e-4 to 6.53e-4 |
+| top_held_low_v | 1.0999 to 1.1000 | 1.0985 to 1.0991 |
+| bot_held_low_v | 2.71e-12 to 4.60e-12 | 1.33e-9 to 2.20e-9 |
+| vboost_held_low_v | 1.02e-6 to 2.03e-6 | 5.19e-5 to 1.07e-4 |
+| vout_held_ratio | 1.83e-5 to 2.61e-5 | 8.54e-4 to 1.19e-3 |
+
+Every row but stopped_output is met over the mismatch samples. stopped_plates has its least margin in sample 4 at ff_hot (1.307 V against 1.8 V), and stopped_held in sample 3 at ff_hot (1.19e-3 against 1.0). The figures that the bench printed before the plate and held figures were added did not change. Their lines in the run logs of the samples-0 runs on the extracted layout match digit for digit at both corners, run with the same commands before and after the change.
+
+You can read where each plate peaks from the `at=` times of the measure lines in the run log. In every sample, TOP peaks at the first rising CLK edge after the restart from the high stop (1412 us), 0.15 V to 0.21 V above VBB. BOT peaks within 10 ns of the rising edge that ends the low stop (2612 us), as S1 lifts TOP to VBB while CFLY holds little more than the VOUT that the stop has left.
+
+In both held states at fs_hot and ff_hot, VBOOST has collapsed to under 0.11 mV, so S2 and S3 are off. TOP sits at VBB in either clock level and BOT near VSS, and VOUT is no more than 0.66 mV. With CLK low, S1 is off as well, and TOP still rises to VBB through its leakage. Of the four corners tried, the held VOUT is highest at sf_hot, which lies outside the rows' corners. `signoff sim signoff/converter_2to1.toml stopped --corner sf_hot --at vdd=1.1 --samples 0` gives a held VOUT of 29.6 mV with CLK high and a vout_held_ratio of 0.0538, against 0.0029 at tt with `--corner tt`. The same runs give plate_restart_max_v of 1.111 V at sf_hot and 1.107 V at tt, where VOUT falls by only 18.6 mV and 3.4 mV over a stop.
+
+On the first layout as signed off, ``taskset -c 0,1 signoff run signoff/converter_2to1.toml`` at commit f764438 gives, over the 8 mismatch samples at each corner with VBB 1.1 V:
 
 | Corner | vout_before_v | vout_stop_ratio | iin_stop_high_na | iin_stop_low_na | vboost_restart_max_v |
 |---|---|---|---|---|---|
@@ -124,4 +206,6 @@ The sums agree with the bench within 1 %. No stop draws more than a few tens of 
 
 ``taskset -c 0,1 signoff run signoff/converter_2to1.toml`` at commit f764438 runs the bench at both corners with 8 samples each, beside every other check. It ends SIGNOFF OPEN with stopped_output as the only open item, and stopped_restart passes.
 
-The stopped bench was run only at fs_hot and ff_hot and only at VBB 1.1 V, which are the rows' corners. The DC study and the waveform reading of the Checks section were done on the schematic of the first tiled block at samples 0, not on the block as signed off or the mismatch samples.
+The rows stopped_plates and stopped_held were judged by the `signoff sim` runs under Results, not yet by a whole `signoff run`. The plate figures follow 1 ms stops only. A longer stop ends in the held state, with TOP at VBB and BOT near VSS in either clock level, and the bench does not restart from it.
+
+The stopped bench was run only at fs_hot and ff_hot and only at VBB 1.1 V, which are the rows' corners, apart from the single sf_hot and tt runs under Results. The DC study and the waveform reading of the Checks section were done on the schematic of the first tiled block at samples 0, not on the block as signed off or the mismatch samples.
