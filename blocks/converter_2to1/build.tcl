@@ -130,7 +130,7 @@ dict set pins VSS [list [side [dict get $s3 nring] 1 0.9] [side [dict get $s2 nr
     [side [dict get $q4 nring] 3 0.85] [side [dict get $plates nring] 0 0.9] [side [dict get $nonoverlap nring] 0 0.02] [side [dict get $shifters nring] 0 0.99] \
     [side [dict get $detector nring] 0 0.02]]
 dict set pins VBB [list [side [dict get $s1 pring] 2 0.9] [source_strap $s1 1 2.0] [side [dict get $s4 pring] 2 0.95] [side [dict get $q4 pring] 2 0.9] \
-    [side [dict get $plates pring] 2 0.02] [side [dict get $nonoverlap pring] 2 0.1] [side [dict get $detector pring] 2 0.25]]
+    [side [dict get $plates pring] 2 0.02] [side [dict get $nonoverlap pring] 2 0.1] [side [dict get $detector pring] 2 0.6]]
 dict set pins VBOOST [list [side [dict get $s3 pring] 2 0.9] [side [dict get $s2 pring] 2 0.9] \
     [side [dict get $shifters pring] 2 0.52] [side [dict get $booster pring] 2 0.95]]
 dict set pins CLK [list [at $non CLK] [at [lindex [dict get $plates lowers] 0] IN]]
