@@ -44,6 +44,33 @@ namespace eval handtest {
     variable spread_study {16 0.031}
     variable mirror_area 64
     variable spread_factor 1.6
+
+    # Clock-loss detector, checked at fs_hot with VBB at 1.1 V
+    variable detector_supply 1.1
+    variable detector_phase_ns 5000
+    variable dead_ns 20
+
+    # Gates on a timer node, each {toxe in m, W in um, L in um}: the pfet_01v8
+    # capacitor and the NOR's pfet_01v8 and nfet_01v8 inputs
+    # toxe from the kit's continuous/models_fet.spice, bins pshort_model.28,
+    # pshort_model.46 and nshort_model.46.
+    variable timer_gates {{4.23e-9 1 2} {4.23e-9 0.42 0.25} {4.148e-9 0.42 0.25}}
+    variable oxide_permittivity [expr {3.9 * 8.854e-12}]
+
+    # Release: the dead time and three stages (reset, NOR pull-up, inverter
+    # pull-down) of at most 10 ns each, the slowest rising stage of the
+    # non-overlap generator at ss_cold in doc/leaves.rst
+    variable release_stages 3
+    variable stage_ns 10
+
+    # COUT and CFLY, 90 mim_units at 215.4 fF (doc/leaves.rst), and S1's two fingers
+    variable cvout_ff [expr {90 * 215.4}]
+    variable s1_fingers 2
+
+    variable fire_tolerance 0.25
+    variable supply_tolerance 0.15
+    variable rise_tolerance 0.1
+    variable quiet_share 0.01
 }
 
 proc handtest::say {text} {
@@ -139,6 +166,31 @@ proc handtest::within {value reference factor} {
     return [expr {$ratio >= 1.0 / $factor && $ratio <= $factor}]
 }
 
+# Check that a value lies above a lower bound and at or below an upper one
+proc handtest::between {value low high} {
+    foreach number [list $value $low $high] {
+        if {![support::number $number]} {
+            error "hand: cannot place '$value' between '$low' and '$high'"
+        }
+    }
+    if {$high <= $low} {
+        error "hand: cannot place '$value' between '$low' and '$high'"
+    }
+    return [expr {$value > $low && $value <= $high}]
+}
+
+# Work out a timer node's gate capacitance in fF, Cox W L summed over its gates
+proc handtest::timer {} {
+    variable timer_gates
+    variable oxide_permittivity
+    set total 0.0
+    foreach gate $timer_gates {
+        lassign $gate toxe width length
+        set total [expr {$total + 1e3 * $oxide_permittivity / $toxe * $width * $length}]
+    }
+    return $total
+}
+
 # Read one row's figure from what signoff sim printed
 # signoff prints it as "row mirror_n_mismatch, met: 0.0200 (at most 0.04) at tt, sigma/mean of 16 samples".
 proc handtest::row {text name} {
@@ -205,17 +257,25 @@ proc handtest::sim_all {bench} {
     return $output
 }
 
-# Run one bench at one corner in the copy and read its figures
-proc handtest::sim {bench corner names} {
+# Run one bench at one corner in the copy and read its figures, at the corner's VBB unless given
+# signoff names such a run "fs_hot vdd=1.1" on its figure line. The rows' mismatch
+# samples are left out, because a sample's miss would fail the run that gives the reading.
+proc handtest::sim {bench corner names {supply ""}} {
     variable program
     variable config
     set folder [handtest::project]
-    handtest::say "running signoff sim $bench at $corner"
-    lassign [support::run $folder {*}$program sim $config $bench --corner $corner] status output
-    if {$status != 0} {
-        error "hand: signoff sim $bench at $corner exited with status $status: [string range $output end-1500 end]"
+    set options [list --corner $corner --samples 0]
+    set point $corner
+    if {$supply ne ""} {
+        lappend options --at vdd=$supply
+        set point "$corner vdd=$supply"
     }
-    return [handtest::figures $output $bench $corner $names]
+    handtest::say "running signoff sim $bench at $point"
+    lassign [support::run $folder {*}$program sim $config $bench {*}$options] status output
+    if {$status != 0} {
+        error "hand: signoff sim $bench at $point exited with status $status: [string range $output end-1500 end]"
+    }
+    return [handtest::figures $output $bench $point $names]
 }
 
 # Run a command once, and give its result or its error to every later use
@@ -253,6 +313,24 @@ proc handtest::slope {corner} {
         {n_slope_n gm_over_id_model_n n_slope_p gm_over_id_model_p}]
 }
 
+# Run the detector bench at fs_hot and VBB 1.1 V
+proc handtest::detector {} {
+    variable detector_supply
+    return [handtest::sim detector fs_hot \
+        {quiet_v fire_us fire_high_us fire_low_us release_ns iin_na iin_1mhz_na s1_leak_na rise_mv} $detector_supply]
+}
+
+# Run the timer study at fs 85 C, whose deck holds VBB at 1.1 V
+proc handtest::timer_study {} {
+    return [handtest::study fs 85 detector_timer.sp {trip_v leak_na leak_mid_na}]
+}
+
+# Run the switch_p bench at fs_hot and VBB 1.1 V for one finger's off leakage
+proc handtest::switch_leak {} {
+    variable detector_supply
+    return [dict get [handtest::sim switch_p fs_hot {leak_na} $detector_supply] leak_na]
+}
+
 # Write a small shell script into the scratch folder
 proc handtest::script {name text} {
     variable scratch
@@ -265,7 +343,8 @@ proc handtest::script {name text} {
 
 namespace eval handtest {
 
-    foreach name {good study_good model cpp reference ron fingers results corner point temperature value calls first second message} {
+    foreach name {good study_good model cpp reference ron fingers results corner point temperature value calls first second message
+                  run charging capacitance hand reading iin iin_fast leak s1 peak quiet release low high} {
         variable $name
     }
     set ::env(OMP_NUM_THREADS) 1
@@ -577,6 +656,135 @@ namespace eval handtest {
             $reading $hand $mirror_area]
         within $reading $hand $spread_factor
     } -result 1
+
+    # Clock-loss detector windows
+
+    test hand-timer-1 {gate capacitance of a timer node} -body {
+        set capacitance [timer]
+        say [format "timer gates %.2f fF, of which the capacitor gives %.2f fF" $capacitance \
+            [expr {1e3 * $oxide_permittivity / 4.23e-9 * 2}]]
+        format %.2f $capacitance
+    } -result 18.06
+
+    test hand-fire-window-1 {just inside and just past either end of the fire window} -body {
+        list [agrees 21.249 17.0 $fire_tolerance] [agrees 21.251 17.0 $fire_tolerance] \
+            [agrees 12.751 17.0 $fire_tolerance] [agrees 12.749 17.0 $fire_tolerance]
+    } -result {1 0 1 0}
+
+    test hand-fire-window-2 {a factor of 2 either way fails the fire window} -body {
+        list [agrees 34.0 17.0 $fire_tolerance] [agrees 8.5 17.0 $fire_tolerance]
+    } -result {0 0}
+
+    test hand-supply-window-1 {just inside and just past either end of the supply window} -body {
+        list [agrees 1.4800 1.287 $supply_tolerance] [agrees 1.4802 1.287 $supply_tolerance] \
+            [agrees 1.0940 1.287 $supply_tolerance] [agrees 1.0938 1.287 $supply_tolerance]
+    } -result {1 0 1 0}
+
+    test hand-supply-window-2 {a factor of 2 either way fails the supply window} -body {
+        list [agrees 2.574 1.287 $supply_tolerance] [agrees 0.6435 1.287 $supply_tolerance]
+    } -result {0 0}
+
+    test hand-rise-window-1 {just inside and just past either end of the rise window} -body {
+        list [agrees 115.49 105.0 $rise_tolerance] [agrees 115.51 105.0 $rise_tolerance] \
+            [agrees 94.51 105.0 $rise_tolerance] [agrees 94.49 105.0 $rise_tolerance]
+    } -result {1 0 1 0}
+
+    test hand-rise-window-2 {a factor of 2 either way fails the rise window} -body {
+        list [agrees 210.0 105.0 $rise_tolerance] [agrees 52.5 105.0 $rise_tolerance]
+    } -result {0 0}
+
+    test hand-release-window-1 {just past the dead time, at the bound and just past it} -body {
+        set high [expr {$dead_ns + $release_stages * $stage_ns}]
+        list [between 20.01 $dead_ns $high] [between 20.0 $dead_ns $high] \
+            [between 50.0 $dead_ns $high] [between 50.01 $dead_ns $high]
+    } -result {1 0 1 0}
+
+    test hand-release-window-2 {a release timed from P2's edge or to STOP's rise fails} -body {
+        set high [expr {$dead_ns + $release_stages * $stage_ns}]
+        list [between 2.17 $dead_ns $high] [between 16564.0 $dead_ns $high]
+    } -result {0 0}
+
+    test hand-between-1 {a garbled value or an empty window cannot be placed} -body {
+        list [catch {between nan 20 50}] [catch {between "" 20 50}] [catch {between 22.2 50 20}]
+    } -result {1 1 1}
+
+    test hand-quiet-window-1 {just inside and just past 1 % of VBB, and STOP read with the wrong sense} -body {
+        set high [expr {$quiet_share * $detector_supply}]
+        list [between 0.0109 -$high $high] [between 0.0111 -$high $high] [between 1.0999 -$high $high]
+    } -result {1 0 0}
+
+    test hand-detector-figures-1 {a figure that the detector does not print where it does not fire fails} -body {
+        list [catch {figures "detector sf_hot vdd=1.1: fire_high=none, quiet_v=0.00012597\n" detector "sf_hot vdd=1.1" {quiet_v}} first] $first \
+            [catch {figures "detector fs_hot vdd=1.1: quiet_v=0.00016072\n" detector "fs_hot vdd=1.1" {fire_us}} second] $second
+    } -result {1 {hand: unread figure 'fire_high=none' of detector at sf_hot vdd=1.1} 1 {hand: detector printed no fire_us at fs_hot vdd=1.1}}
+
+    test hand-detector-figures-2 {a figure line of another supply does not stand in} -body {
+        figures "detector fs_hot vdd=1.0: fire_us=14.546\n" detector "fs_hot vdd=1.1" {fire_us}
+    } -returnCodes error -result {hand: 0 figure lines of detector at fs_hot vdd=1.1, not one}
+
+    test hand-timer-study-1 {a study whose trip voltage was not found fails} -body {
+        readings " meas dc trip_v when v(stop)=0.55 rise=1 failed!\ntrip_v = \nleak_na = 0.643\n" {trip_v leak_na}
+    } -returnCodes error -match glob -result {hand: ngspice reported an error: meas dc trip_v*}
+
+    # Clock-loss detector against hand figures, at fs_hot and VBB 1.1 V
+    # The kit's MOS capacitor leaves inversion before TA reaches the trip, and
+    # over that ramp it holds about 9 fF where Cox W L gives 16 fF. The
+    # extracted wiring on the timer node adds about 6 fF, so the two nearly
+    # cancel on the layout, and the schematic reads a third under the hand figure.
+    test hand-detector-fire-1 {fire_us lies within 25 % of C V / I from the timer's gates, the trip voltage and the charging leakage} -body {
+        set charging [once handtest::timer_study]
+        set capacitance [timer]
+        set hand [expr {$capacitance * [dict get $charging trip_v] / [dict get $charging leak_mid_na]}]
+        set run [once handtest::detector]
+        set reading [dict get $run fire_us]
+        say [format "detector fire_us %.2f us (high %.2f, low %.2f) against %.2f fF x %.4f V / %.4f nA = %.2f us, %+.1f %%" \
+            $reading [dict get $run fire_high_us] [dict get $run fire_low_us] $capacitance \
+            [dict get $charging trip_v] [dict get $charging leak_mid_na] $hand [expr {100 * ($reading / $hand - 1)}]]
+        agrees $reading $hand $fire_tolerance
+    } -result 1
+
+    test hand-detector-supply-1 {iin_na and iin_1mhz_na lie within 15 % of twice the charging leakage} -body {
+        set hand [expr {2 * [dict get [once handtest::timer_study] leak_na]}]
+        set run [once handtest::detector]
+        set iin [dict get $run iin_na]
+        set iin_fast [dict get $run iin_1mhz_na]
+        say [format "detector iin_na %.4f nA and iin_1mhz_na %.4f nA against two timers at %.4f nA, %+.1f %% and %+.1f %%" \
+            $iin $iin_fast $hand [expr {100 * ($iin / $hand - 1)}] [expr {100 * ($iin_fast / $hand - 1)}]]
+        list [agrees $iin $hand $supply_tolerance] [agrees $iin_fast $hand $supply_tolerance]
+    } -result {1 1}
+
+    test hand-detector-s1-1 {s1_leak_na lies within 10 % of two switch_p fingers' off leakage} -body {
+        set leak [once handtest::switch_leak]
+        set s1 [dict get [once handtest::detector] s1_leak_na]
+        say [format "detector s1_leak_na %.3f nA against %d x %.3f nA from the switch_p bench" $s1 $s1_fingers $leak]
+        agrees $s1 [expr {$s1_fingers * $leak}] $rise_tolerance
+    } -result 1
+
+    test hand-detector-rise-1 {rise_mv lies within 10 % of S1's leakage times fire_us over COUT and CFLY} -body {
+        set leak [once handtest::switch_leak]
+        set run [once handtest::detector]
+        set hand [expr {1e3 * $s1_fingers * $leak * [dict get $run fire_us] / $cvout_ff}]
+        set reading [dict get $run rise_mv]
+        say [format "detector rise_mv %.2f mV against %d x %.3f nA x %.2f us / %.1f fF = %.2f mV" \
+            $reading $s1_fingers $leak [dict get $run fire_us] $cvout_ff $hand]
+        agrees $reading $hand $rise_tolerance
+    } -result 1
+
+    test hand-detector-release-1 {release_ns lies after the dead time and within three gate delays of it} -body {
+        set release [dict get [once handtest::detector] release_ns]
+        set high [expr {$dead_ns + $release_stages * $stage_ns}]
+        say [format "detector release_ns %.2f ns against %g ns to %g ns" $release $dead_ns $high]
+        between $release $dead_ns $high
+    } -result 1
+
+    test hand-detector-quiet-1 {the timer's peak at 100 kHz stays under half the trip, and STOP within 1 % of VBB from VSS} -body {
+        set charging [once handtest::timer_study]
+        set peak [expr {[dict get $charging leak_na] * ($detector_phase_ns - $dead_ns) / 1e3 / [timer]}]
+        set quiet [dict get [once handtest::detector] quiet_v]
+        set high [expr {$quiet_share * $detector_supply}]
+        say [format "timer peak %.3f V against a trip of %.3f V, detector quiet_v %.5f V" $peak [dict get $charging trip_v] $quiet]
+        list [expr {$peak < [dict get $charging trip_v] / 2}] [between $quiet -$high $high]
+    } -result {1 1}
 
     # Keep the copies and logs only when a case failed
     variable failures $::tcltest::numTests(Failed)

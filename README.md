@@ -1,6 +1,6 @@
 # yampa-cells
 
-yampa-cells is a SKY130 library of hand-drawn Magic leaf cells for harvester power management, and of the blocks that Magic Tcl scripts tile from them. The leaves are switch fingers and their drivers, MIM capacitor units and dummies, guard-ring segments, the converter's clock path (a non-overlap generator, a level shifter and a gate booster), and matched current mirrors and differential pairs for the analog blocks. The first block is a two-phase 2:1 switched-capacitor step-down converter that runs from a 1.0 V backup rail. Its schematic (blocks/converter_2to1/converter_2to1.spice) meets its specification at every corner. Its layout, tiled by blocks/converter_2to1/build.tcl, is clean in DRC and LVS and meets every locked row of its specification after extraction. While its clock is stopped, in either level, the converter must keep VOUT at or below half of VBB, which the stopped-clock sink (replica_ring) on VOUT does by sinking the leakage of S1, and VBOOST must stay at or below 1.8 V when the clock restarts.
+yampa-cells is a SKY130 library of hand-drawn Magic leaf cells for harvester power management, and of the blocks that Magic Tcl scripts tile from them. The leaves are switch fingers and their drivers, MIM capacitor units and dummies, guard-ring segments, the converter's clock path (a non-overlap generator, a level shifter and a gate booster), and matched current mirrors and differential pairs for the analog blocks. The first block is a two-phase 2:1 switched-capacitor step-down converter that runs from a 1.0 V backup rail. Its schematic (blocks/converter_2to1/converter_2to1.spice) meets its specification at every corner. Its layout, tiled by blocks/converter_2to1/build.tcl, is clean in DRC and LVS and meets every locked row of its specification after extraction. While its clock is stopped, in either level, the converter must keep VOUT at or below half of VBB, and VBOOST must stay at or below 1.8 V when the clock restarts. Four stopped-clock sink fingers on VOUT sink the leakage of S1, and the clock-loss detector connects them only once the clock has stopped.
 
 Every leaf is drawn with Magic's own box, paint and label commands. Its draw script (leaves/NAME.tcl) is the source, and the .mag beside it is the view that the script writes. Each leaf has a SPICE schematic (leaves/NAME.spice) written apart from its layout. Transistor leaves carry no taps, so they are signed off inside test cells that the tiler closes in guard rings.
 
@@ -49,6 +49,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 | mim_dummy | an edge strip with both plates on VSS |
 | guard_ptap, guard_ptap_corner | straight and corner segments of a p-tap ring |
 | guard_ntap, guard_ntap_corner | straight and corner segments of an n-tap ring |
+| detector_n, detector_p | the two halves of the clock-loss detector: two timers, each an off pfet_01v8_lvt of W 0.42 um, L 6 um charging a pfet_01v8 capacitor and reset by a stack of two nfet_01v8 from a phase, a NOR, an inverter and the nfet_01v8 sink switch |
 | current_mirror_n | a 1:1 nfet_01v8 mirror, four fingers of W 2 um, L 8 um a side in a common-centroid row with an end dummy each side |
 | current_mirror_p | a 1:1 pfet_01v8_lvt mirror, four fingers a side, each two devices of W 2 um, L 19.5 um in series |
 | differential_pair_n | an nfet_01v8 pair on a common source, four fingers of W 4 um, L 2 um a side |
@@ -70,6 +71,7 @@ A switch is tiled as a column. Its fingers form a row, and one driver per ten fi
 | booster_ring | the gate booster: three plate-driver inverters, the cross-coupled pair and a 3 by 3 MIM array |
 | replica_ring | the stopped-clock sink, two switch_p fingers held off with gate, source and well on VOUT |
 | mim_array | three rows of three mim_units, strapped to TOP and BOT, inside a ring of mim_dummy strips |
+| detector_ring | the clock-loss detector, its n half in a p-tap ring and its p half in an n-tap ring on VBB, with the ports P1, P2, STOP, SINK, VBB and VSS |
 | mirror_n_ring, mirror_p_ring | a current mirror in a p-tap ring on VSS or an n-tap ring on VBB, with the ports IN, OUT and the ring's supply |
 | pair_n_ring, pair_p_ring | a differential pair in a p-tap ring on VSS or an n-tap ring on VBB, with the ports G1, G2, D1, D2, S and the ring's supply |
 
