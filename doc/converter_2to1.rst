@@ -1,7 +1,7 @@
 2:1 converter
 =============
 
-The converter is a two-phase series-parallel switched-capacitor stage that makes VOUT, about half of VBB, from a 0.9 V to 1.1 V backup rail. In phase 1 the flying capacitor CFLY sits in series between VBB and VOUT, and in phase 2 it sits in parallel with the output capacitor COUT. The clock comes from outside, and the block needs no bias current. It is tiled by blocks/converter_2to1/build.tcl from the leaf library, and it is signed off on the netlist that Magic extracts from that layout. Every locked row of its specification is met at every corner and over the mismatch samples. The one open item is the project's own stopped-clock row ``stopped_output`` (see Stopping the clock). The dead time at ss_cold misses the design review's 20 ns on the rising clock edge (see Heavy load over mismatch).
+The converter is a two-phase series-parallel switched-capacitor stage that makes VOUT, about half of VBB, from a 0.9 V to 1.1 V backup rail. In phase 1 the flying capacitor CFLY sits in series between VBB and VOUT, and in phase 2 it sits in parallel with the output capacitor COUT. The clock comes from outside, and the block needs no bias current. It is tiled by blocks/converter_2to1/build.tcl from the leaf library, and it is signed off on the netlist that Magic extracts from that layout. Every locked row of its specification is met at every corner and over the mismatch samples. Four sink fingers on VOUT take S1's leakage while the clock is stopped, and a clock-loss detector connects them only then. The one open item is the project's own stopped-clock row ``stopped_output``, which is recorded as out of reach (see Stopping the clock). The dead time at ss_cold misses the design review's 20 ns on the rising clock edge (see Heavy load over mismatch).
 
 Ports
 -----
@@ -25,7 +25,7 @@ Ports
      - output
      - VBB/2 less the drop across the output resistance
 
-VBOOST, TOP, BOT, the phase nets P1, P1B, P2 and P2B, the trunk nets P1S, P2S and Q4 and the switch gates G1 to G4 are named in the schematic, so that you can probe them in a testbench, for example as ``v(xdut.vboost)``.
+VBOOST, TOP, BOT, the phase nets P1, P1B, P2 and P2B, the trunk nets P1S, P2S and Q4, the switch gates G1 to G4, the sinks' switched node SINK and the detector's output DSTOP are named in the schematic, so that you can probe them in a testbench, for example as ``v(xdut.vboost)``.
 
 Operating conditions
 --------------------
@@ -51,11 +51,11 @@ Start the block at the nominal clock. A block started cold at 1 MHz never lifts 
 Specification
 -------------
 
-The table gives every row of signoff/converter_2to1.limits.toml and of the project's own rows in signoff/converter_2to1.toml at every corner, each figure followed by its margin to the limit. It comes from ``taskset -c 0,1 signoff run signoff/converter_2to1.toml`` at commit fa861b6, on Magic's extracted netlist, which took 12 min 8 s on two cores, and doc/spec_table.tcl writes it from that run's values table.
+The table gives every row of signoff/converter_2to1.limits.toml and of the project's own rows in signoff/converter_2to1.toml at every corner, each figure followed by its margin to the limit. It comes from ``taskset -c 0,1 signoff run signoff/converter_2to1.toml`` at commit 29074b0, on Magic's extracted netlist, which took 13 min 29 s on two cores, and doc/spec_table.tcl writes it from that run's values table.
 
 .. include:: converter_2to1_extracted.rst
 
-The DRC, LVS, extraction and lock checks pass, and so do all three planted faults (see Planted faults). Every locked row of the specification, and every row of the project's own but ``stopped_output``, is met at every corner. The least margins are below, with those of the first layout's run at commit 88a45d8 beside them.
+The DRC, LVS, extraction and lock checks pass, and so do all three planted faults (see Planted faults). Every locked row of the specification, and every row of the project's own but ``stopped_output``, is met at every corner. The least margins are below, with those of the run at commit fa861b6, before the clock-loss detector, beside them.
 
 .. list-table::
    :header-rows: 1
@@ -65,83 +65,91 @@ The DRC, LVS, extraction and lock checks pass, and so do all three planted fault
      - Margin
      - Margin before
    * - vout_unloaded
-     - 0.4965 V at fs_hot
-     - 6.5 mV
+     - 0.4994 V at sf_hot
+     - 9.4 mV
      - 6.5 mV
    * - vout_loaded
-     - 0.4840 V at fs_hot
+     - 0.4854 V at ss_cold
+     - 25.4 mV
      - 24.0 mV
-     - 23.9 mV
    * - vout_loaded_mismatch
-     - 0.4870 V, tt sample 1
+     - 0.4871 V, tt sample 3
      - 27.1 mV
      - 27.1 mV
    * - vout_heavy
-     - 0.4728 V at ss_cold
-     - 12.8 mV
-     - 4.3 mV
-   * - vout_heavy_mismatch
-     - 0.4716 V, ss_cold sample 12
+     - 0.4716 V at ss_cold
      - 11.6 mV
-     - -8.7 mV
-   * - efficiency_typical
-     - 60.14 % at tt
-     - 5.1 points
-     - 6.5 points
-   * - efficiency_extreme
-     - 47.25 % at fs_hot
-     - 2.2 points
-     - 2.9 points
-   * - efficiency_mismatch
-     - 60.08 %, tt sample 1
-     - 5.1 points
-     - 6.1 points
-   * - iin_unloaded
-     - 105.0 nA at fs_hot
-     - 45.0 nA
-     - 48.3 nA
-   * - area
-     - 22,970 um\ :sup:`2`
-     - 2,030 um\ :sup:`2`
-     - 1,765 um\ :sup:`2`
-   * - rout_slow_model
-     - 1.072 at ss_cold
-     - 0.078
-     - 0.084
-   * - rout_fast_model
-     - 1.194 at ss_cold
-     - 0.136
-     - 0.171
-   * - vout_loaded_low_supply
-     - 0.4327 V at ss_cold, VBB 0.9 V
-     - 18.7 mV
      - 12.8 mV
+   * - vout_heavy_mismatch
+     - 0.4708 V, ss_cold sample 11
+     - 10.8 mV
+     - 11.6 mV
+   * - efficiency_typical
+     - 59.04 % at tt
+     - 4.0 points
+     - 5.1 points
+   * - efficiency_extreme
+     - 55.16 % at fs_hot
+     - 10.2 points
+     - 2.2 points
+   * - efficiency_mismatch
+     - 58.81 %, tt sample 5
+     - 3.8 points
+     - 5.1 points
+   * - iin_unloaded
+     - 76.7 nA at fs_hot
+     - 73.3 nA
+     - 45.0 nA
+   * - area
+     - 23,904 um\ :sup:`2`
+     - 1,096 um\ :sup:`2`
+     - 2,030 um\ :sup:`2`
+   * - rout_slow_model
+     - 1.070 at ss_cold
+     - 0.080
+     - 0.078
+   * - rout_fast_model
+     - 1.288 at ss_cold
+     - 0.042
+     - 0.136
+   * - vout_loaded_low_supply
+     - 0.4319 V at ss_cold, VBB 0.9 V
+     - 17.9 mV
+     - 18.7 mV
    * - break_before_make
-     - 1.1 ns at ff_hot
+     - 1.7 ns at ff_hot
+     - 1.7 ns
      - 1.1 ns
-     - new row
    * - break_before_make_mismatch
-     - 10.0 ns, ss_cold sample 10
+     - 8.3 ns, ss_cold sample 14
+     - 8.3 ns
      - 10.0 ns
-     - new row
    * - stopped_restart
-     - 1.592 V at ff_hot, VBB 1.1 V
+     - 1.582 V at ff_hot, VBB 1.1 V
+     - 0.218 V
      - 0.208 V
-     - 0.239 V
    * - stopped_supply
-     - 42.4 nA at fs_hot, VBB 1.1 V
+     - 47.3 nA at fs_hot, VBB 1.1 V
+     - 102.7 nA
      - 107.6 nA
-     - 103.8 nA
    * - stopped_decay
-     - -294.4 mV at ff_hot, VBB 1.1 V
+     - -262.4 mV at ff_hot, VBB 1.1 V
+     - 262.4 mV
      - 294.4 mV
-     - 325.6 mV
+   * - stopped_plates
+     - 1.314 V at ff_hot, VBB 1.1 V
+     - 0.486 V
+     - new row
+   * - stopped_held
+     - 0.0012 at ff_hot, VBB 1.1 V
+     - 0.9988
+     - new row
 
-The margin before for ``vout_heavy_mismatch`` is that of sample 12 in the 30-sample run at commit 0381e34, when the row did not exist yet. The repair of the heavy row over mismatch cost margin on the efficiency rows, the no-load current, ``stopped_restart``, ``stopped_decay`` and the rout ratios at ss_cold (see Heavy load over mismatch). The heavy row is judged without mismatch, and ``vout_heavy_mismatch`` over 16 mismatch samples at ss_cold. Over 30 samples the heavy output lies between 0.4716 V and 0.4733 V.
+The clock-loss detector won 7.9 points of efficiency at fs_hot and 28.3 nA of no-load current there, because the sinks no longer draw from VOUT while the clock runs. It cost margin on other rows (see Clock-loss detector). The block is 934 um\ :sup:`2` larger. The phase trunks P1S and P2S, which now reach the detector, carry 17 fF more wiring, and the array's columns are 10 um longer, which together raise the no-load current at tt from 61.5 nA to 64.5 nA and cost 1.1 points of efficiency there (``signoff sim signoff/converter_2to1.toml unloaded --corner tt`` on this block and on the block at commit d6f290f). The heavy output, the break-before-make gap over mismatch and the fast rout ratio at ss_cold also lost margin, which this work did not trace to one cause. The heavy row is judged without mismatch, and ``vout_heavy_mismatch`` over 16 mismatch samples at ss_cold.
 
-The project's own row ``stopped_output`` misses by up to 0.0075 (see Stopping the clock), and it stands in signoff/pending. Of the stretch rows, ``efficiency_heavy`` is met with 57.14 % at worst (fs_hot), ``ripple`` is missed at every corner, with 60.4 mV to 75.8 mV against 20 mV, and ``dead_time_rise`` misses with 28.0 ns against 20 ns at ss_cold, while ``dead_time_fall`` meets it with 19.0 ns. The clock can rise only as far as the efficiency at fs_hot allows. At 115 kHz, with the loaded bench's clock changed in a copy of the project at commit 88a45d8 (``signoff sim signoff/converter_2to1.toml loaded --samples 0``), the efficiency at fs_hot is 46.01 % and the ripple 55.6 mV (tt) to 69.4 mV (fs_hot). A clock high enough for 20 mV would be about four times the nominal one, where the efficiency at 200 nA is under 30 % (see the clock sweep), so the ripple row is left as a measured miss with 55.6 mV to 69.4 mV as its best figure. If you need a smaller ripple, add capacitance on VOUT outside the block.
+The project's own row ``stopped_output`` misses by up to 0.105 and is recorded as out of reach (see Stopping the clock), and it stands in signoff/pending. Of the stretch rows, ``efficiency_heavy`` is met with 57.20 % at worst (fs_hot), ``ripple`` is missed at every corner, with 60.8 mV to 78.5 mV against 20 mV, and ``dead_time_rise`` misses with 27.7 ns against 20 ns at ss_cold, while ``dead_time_fall`` meets it with 19.5 ns. The clock can rise only as far as the efficiency at fs_hot allows. At 115 kHz, with the loaded bench's clock changed in a copy of the project at commit 88a45d8 (``signoff sim signoff/converter_2to1.toml loaded --samples 0``), the efficiency at fs_hot is 46.01 % and the ripple 55.6 mV (tt) to 69.4 mV (fs_hot). A clock high enough for 20 mV would be about four times the nominal one, where the efficiency at 200 nA is under 30 % (see the clock sweep), so the ripple row is left as a measured miss with 55.6 mV to 69.4 mV as its best figure. If you need a smaller ripple, add capacitance on VOUT outside the block.
 
-In the loaded bench VBOOST is 1.407 V at tt and 1.387 V at ss_cold, and the dead time between the phase nets is 5.6 ns and 4.1 ns at tt and 28.0 ns and 19.0 ns at ss_cold (rising and falling CLK edge), against 16.6 ns and 11.6 ns and 117.7 ns and 72.5 ns in the first layout.
+In the loaded bench VBOOST is 1.405 V at tt and 1.384 V at ss_cold, and the dead time between the phase nets is 5.6 ns and 4.2 ns at tt and 27.7 ns and 19.5 ns at ss_cold (rising and falling CLK edge), against 16.6 ns and 11.6 ns and 117.7 ns and 72.5 ns in the first layout.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -262,11 +270,46 @@ The heavy bench prints the time of each switch-gate edge after its clock edge, a
 Stopping the clock
 ~~~~~~~~~~~~~~~~~~
 
-The clock can stop in either level. S1's leakage then charges VOUT, and the four sink fingers draw more than S1 leaks, so VOUT falls towards VSS during a stop and the restart is a cold start. benches/converter_stopped.sp starts the unloaded block, stops CLK for 1 ms held high, restarts it, and stops it for 1 ms held low. It prints the highest VBOOST, TOP and BOT after each restart. After the transient it solves the operating points with CLK held at VBB and at 0 V, which give the end state of a stop of any length, and prints VOUT, TOP, BOT and VBOOST in each. doc/stopped_bench.md describes the bench and the checks of its measurements.
+The clock can stop in either level. S1's leakage then charges VOUT. The four sink fingers, once the clock-loss detector has connected them, draw more than S1 leaks, so VOUT falls towards VSS during a stop and the restart is a cold start. benches/converter_stopped.sp starts the unloaded block, stops CLK for 1 ms held high, restarts it, and stops it for 1 ms held low. It prints the highest VBOOST, TOP and BOT after each restart. After the transient it solves the operating points with CLK held at VBB and at 0 V, which give the end state of a stop of any length, and prints VOUT, TOP, BOT and VBOOST in each. doc/stopped_bench.md describes the bench and the checks of its measurements.
 
-The VBB current during a stop is at most 42.4 nA at fs_hot and ff_hot with VBB 1.1 V over the 8 mismatch samples, so there is no shoot-through, and the row ``stopped_supply`` holds it to the 150 nA no-load limit. VOUT falls through both stops, by at least 294.4 mV over a stop, which the row ``stopped_decay`` checks. VBOOST after a restart peaks at 1.592 V at worst, against the 1.8 V rating. These figures come from the run named under Specification. The first layout's run gave 46.2 nA, 325.6 mV and 1.561 V. After a restart TOP and BOT peak at 1.307 V at worst (row ``stopped_plates``, against 1.8 V), and the held VOUT is at most 0.0012 of VBB/2 (row ``stopped_held``). These two figures come from ``signoff sim signoff/converter_2to1.toml stopped --corner fs_hot,ff_hot --at vdd=1.1 --samples 8`` on the block at commit 6458670, over the same corners and samples. In both held states at these corners VBOOST has collapsed, TOP sits at VBB and BOT near VSS.
+The VBB current during a stop is at most 47.3 nA at fs_hot and ff_hot with VBB 1.1 V over the 8 mismatch samples, so there is no shoot-through, and the row ``stopped_supply`` holds it to the 150 nA no-load limit. VOUT falls through both stops, by at least 262.4 mV over a stop, which the row ``stopped_decay`` checks. VBOOST after a restart peaks at 1.582 V at worst, against the 1.8 V rating, and TOP and BOT peak at 1.314 V (row ``stopped_plates``, against 1.8 V). The held VOUT is at most 0.0012 of VBB/2 (row ``stopped_held``). These figures come from the run named under Specification. In both held states at these corners VBOOST has collapsed, TOP sits at VBB and BOT near VSS. The held VOUT is highest at sf_hot, 0.054 of VBB/2 with CLK held high (``signoff sim signoff/converter_2to1.toml stopped --corner sf_hot --at vdd=1.1 --samples 0`` at commit 6458670, before the detector), a corner that the row does not run.
 
-``stopped_output`` compares the highest VOUT of a stop with VBB/2, and that highest VOUT is the first instant of the stop. There VOUT is still at the running output's phase-2 level, about half of the no-load ripple above the running mean, because the sink fingers and the booster draw current from VOUT while the clock runs, and the mean sits only 1.5 mV below VBB/2. That is 0.5541 V at ff_hot (sample 4), 4.1 mV above VBB/2, so the row misses by 0.0075, and all 16 samples end above 1. The row stays open in signoff/pending with that figure. S1's leakage does not lift VOUT during a stop.
+``stopped_output`` compares the highest VOUT of a stop with VBB/2. That highest VOUT comes in the stop's first microseconds. At the first missed edge VOUT is still at the running output's phase-2 level, about half of the no-load ripple above the running mean, and the mean sits close to VBB/2. In a stop with CLK low, S1 then lifts VOUT until the detector connects the sinks, 27 us later at fs_hot. The row reads 1.060 to 1.105 over the 16 samples in the run named under Specification, 1.105 at worst at fs_hot (sample 5).
+
+Three attempts bound the row, and it is recorded in signoff/converter_2to1.toml as out of reach, with its best figure in signoff/pending:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ``stopped_output``
+     - Efficiency at fs_hot
+     - Run
+   * - four sinks always on VOUT
+     - 1.0075 at worst (ff_hot sample 4)
+     - 47.25 %
+     - ``taskset -c 0,1 signoff run signoff/converter_2to1.toml`` at commit 6644d48, extracted
+   * - four sinks switched by the detector, as built
+     - 1.1052 at worst (fs_hot sample 5)
+     - 55.16 %
+     - the run named under Specification, extracted
+   * - one sink always on and three switched
+     - 1.0308 (fs_hot), 1.0248 (ff_hot), against 1.0566 and 1.0499 with all four switched
+     - 69.48 %, against 73.88 % with all four switched
+     - ``signoff sim ... stopped`` and ``... loaded`` with ``--schematic --samples 0`` on a copy of the schematic at commit 29074b0
+
+No sink that waits for the clock to stop can lower the stop's first instant. Only a load on the running output does, and each always-on finger costs about 4 points of efficiency at fs_hot, while even four of them left the row at 1.0075, so the row and ``efficiency_extreme``, the reason for the detector, cannot both be met with these sinks. The rows ``stopped_decay``, ``stopped_restart`` and ``stopped_plates`` carry the row's intent: VOUT falls through every stop, and no gate sees more than 1.8 V at the restart.
+
+Clock-loss detector
+~~~~~~~~~~~~~~~~~~~
+
+The four sink fingers have their drains on SINK, which the detector's sink switch ties to VSS only once the clock has stopped, so that while the clock runs they draw nothing from VOUT. The detector (doc/leaves.rst) takes the trunk copies of the phases, P1S and P2S. Each of its two timers is charged by an off pfet_01v8_lvt, the same device as S1 in a tenth of its width, and reset by one phase, so its delay follows S1's leakage. It fires after 27 us at fs_hot and 72 us at ff_hot with VBB 1.1 V, and it releases the sinks about 3 ns after the first phase edge of a restart (detector bench). The limit on its delay is the time in which S1's leakage would lift a stopped VOUT by 0.1 V. In a stop with CLK low, the only stop in which S1 leaks into VOUT, S3 and S4 hold CFLY across COUT, so the delay is judged on their 90 units together (``detector_fire``). Against COUT alone the same delay would lift VOUT by 173 mV at fs_hot, which the stretch row ``detector_fire_cout`` prints.
+
+With the sinks switched, the efficiency at fs_hot rose from 47.25 % to 55.16 % and the no-load current there fell from 105.0 nA to 76.7 nA (the runs at commits fa861b6 and 29074b0). On the schematic the same change lifts the efficiency at fs_hot from 59.42 % to 73.88 % and leaves tt at 81.4 % (``signoff sim ... loaded --schematic --samples 0``).
+
+The detector pair is 10.4 um wide, and the upper row had about 9 um free at its right-hand end. It therefore sits under the array's right-hand columns, whose metal2 crosses its right-hand part, where the detector keeps no metal2, and its rings stand taller than the rest of the row. Placed after the stopped-clock sink instead, it pushed the booster's pairs under those columns, where their metal2 touched them (DRC and LVS failed), and pulling the columns clear would have taken the block over 25,000 um\ :sup:`2`.
+
+The first detector, with single reset devices, W 0.42 um, L 4 um charging devices and its fire limit taken on COUT alone, was reviewed before it was built into the block (doc/design_review.rst, Review of the clock-loss detector). Its delay left little margin either way at fs 85 C over mismatch: it fired every cycle at 100 kHz with VBB 0.9 V in one seed, and drew up to 2.07 nA. Its single reset devices out-leaked the charging devices at ss 50 C to 85 C, where a long stop lifted VOUT to 0.97 V without a fire. The built detector stacks each reset and uses L 6 um charging devices.
 
 Layout
 ------
@@ -274,10 +317,10 @@ Layout
 .. image:: plots/converter_2to1_layout.png
    :alt: layout of converter_2to1 (generated by doc/plots/layout.py)
 
-build.tcl tiles the block from the leaves and draws nothing by hand. It is 92.4 um by 248.7 um, 22,970 um\ :sup:`2` against the 25,000 um\ :sup:`2` limit. The floorplan aimed at 22,000 um\ :sup:`2` and misses that aim by 4 %.
+build.tcl tiles the block from the leaves and draws nothing by hand. It is 92.0 um by 258.8 um, 23,904 um\ :sup:`2` against the 25,000 um\ :sup:`2` limit. The floorplan aimed at 22,000 um\ :sup:`2` and misses that aim by 9 %, of which the clock-loss detector takes 934 um\ :sup:`2`.
 
 * The MIM array is 6 units wide and 18 rows high, inside one ring of mim_dummy strips. From the bottom, its rows are N1 over PA, N2 over PB, eleven rows of CFLY, the VBOOST hold row and four rows of COUT. Plates join only along a row, and each run of rows is strapped to a spine of its net. Where two runs share a net on one side, their spines are joined into one.
-* The transistor groups sit in two rows under the array, each group in its own rings. The lower row holds S3, S1, S2, S4 and S4's Q4 inverter, each n switch in a slot wide enough for ten fingers, so that the switch-width fault moves nothing else. The upper row holds the plate drivers, the non-overlap generator, the two level shifters, the stopped-clock sink and the booster's cross-coupled pairs. Rings on different nets stand two ring bands apart, which clears the n-well spacing.
+* The transistor groups sit in two rows under the array, each group in its own rings. The lower row holds S3, S1, S2, S4 and S4's Q4 inverter, each n switch in a slot wide enough for ten fingers, so that the switch-width fault moves nothing else. The upper row holds the plate drivers, the non-overlap generator, the two level shifters, the stopped-clock sink, the booster's cross-coupled pairs and the clock-loss detector, which stands under the array's right-hand columns. Rings on different nets stand two ring bands apart, which clears the n-well spacing.
 * Every net between groups runs on one metal3 trunk in a channel between the two rows, reached from each pin by a metal4 riser (``tiler::bus``). The phases P1, P1B, P2 and P2B instead run straight from the generator to the level shifters in metal3 over the ring bands of the upper row, and Q4 runs to S4's drivers in metal3 under the channel.
 * The array nets run from the channel out to columns beside the array and climb to their spines there (``tiler::mim_reach``): the bottom-plate nets (PA, PB, TOP, VBOOST, VSS) on the left, the top-plate nets (N1, N2, BOT, VOUT) on the right.
 
@@ -648,9 +691,10 @@ Each of the two pull-up stages on the rising edge takes about 10 ns however wide
 Open points
 -----------
 
-* ``stopped_output`` misses at its first instant, as described under Stopping the clock.
+* ``stopped_output`` misses in the first microseconds of a stop and is recorded as out of reach, as described under Stopping the clock.
 * The ripple stretch row is missed at every corner.
 * VBOOST in the loaded bench at tt is 1.407 V, below the 1.45 V that the design review asks for (row 7).
-* The efficiency at tt is 5.1 points over its limit, against the 10 points that the design review asks for (row 11). The faster generator took 1.4 points of it, and the no-load current at fs_hot rose by 3.3 nA (see Heavy load over mismatch).
-* The dead time at ss_cold misses the design review's 20 ns on the rising CLK edge (28.0 ns), which the 3:2 converter's heavy point also needs (row 19).
+* The efficiency at tt is 4.0 points over its limit, against the 10 points that the design review asks for (row 11). The faster generator took 1.4 points of it (see Heavy load over mismatch) and the clock-loss detector's wiring 1.1 points (see Clock-loss detector).
+* The clock-loss detector cost margin on the area, the efficiency at tt, the heavy output, the break-before-make gap over mismatch and the fast rout ratio at ss_cold (0.042 left), as listed under Specification.
+* The dead time at ss_cold misses the design review's 20 ns on the rising CLK edge (27.7 ns), which the 3:2 converter's heavy point also needs (row 19).
 * The dummy strips of the MIM ring are not in the schematic. Both plates of every strip are on VSS, and lvs drops such shorted devices, so the block matches without them.

@@ -299,3 +299,79 @@ Row 21 of the shared design review releases the p pair from the mirror's L 8 um 
      - The lvs of mirror_n_ring, mirror_p_ring, pair_n_ring and pair_p_ring.
 
 The reviewer found sound: the offset is the same with the drains held as diode-connected, the n pair's gm/Id is at least 21.76 per V at every corner, a source at the rail is the conservative case, junction leakage moves no figure by more than 0.12 %, and the L 8 um bin edge is smooth. It did not run a layout, an extraction or mismatch away from tt.
+
+Review of the clock-loss detector
+---------------------------------
+
+Rows 17, 18 and 20 of the shared design review ask for stopped-clock sinks that draw only while the clock is stopped, through a clock-loss detector, and for the stopped bench to print the plates after each restart and the end state of a stop. The detector's plan (two timers charged by W 0.42 um, L 4 um pfet_01v8_lvt devices into W 2 um, L 1 um capacitors, single reset nfets, and a fire limit taken on COUT alone) was given to one reviewer with the requirements and the architecture's stopped-clock sections only, before it was drawn into the block. The reviewer ran the plan's decks and its own at the five corners and at ss 27 C to 85 C, with VBB 0.9 V to 1.1 V, up to 64 mismatch seeds at fs 85 C, and the converter's stopped and loaded benches on the schematic with and without the detector. It ran no layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The single reset nfet out-leaks the charging device at ss 50 C to 85 C, where S1 still lifts a stopped VOUT (21.5 pA at 50 C to 221 pA at 85 C net). At ss 70 C a 120 ms stop took VOUT to 0.968 V without a fire.
+     - high, the sinks never connect
+     - Each reset is a stack of two nfet_01v8.
+     - The timer reaches 0.82 V at ss 50 C and 1.04 V to 1.06 V at ss 70 C and 85 C at its operating point with the phases stopped (a study deck of the stacked timer with gmin 1e-15 S). At ss_cold and sf_hot, where the detector still never fires, a stopped VOUT falls (doc/leaves.rst, Clock-loss detector).
+   * - D2
+     - A timer that settles mid-rail in a long stop leaves the NOR conducting: 8.2 nA at ss 70 C and 10.3 nA at ss 85 C.
+     - medium
+     - The stacked reset lets the timer rise to VBB at those corners. No latch was added.
+     - The operating points under D1. At ss 27 C the timer still settles near 0.12 V, below the trip, where the NOR does not conduct. ``stopped_supply`` holds the stop current of the block to 150 nA.
+   * - D3
+     - At fs 85 C the timers fired within a 100 kHz half period: seed 15 at VBB 0.9 V fired every cycle, and at 1.0 V the earliest fire over 32 seeds was 5.9 us against 5.04 us.
+     - high, the sinks load the running output
+     - Charging devices of L 6 um, which slow the timers by about 1.6 times.
+     - ``detector_quiet``, every corner, VBB 1.0 V and 1.1 V, 16 samples: STOP stays under 0.24 mV. At fs 85 C and 0.9 V the schematic fires after 12.6 us (a study deck of the built sizes).
+   * - D4
+     - Against COUT alone the 0.1 V limit gave 15.8 us at fs 85 C and 1.1 V, and over 64 seeds the fire time reached 15.6 us, so the plan had almost no margin, and in the converter S3 and S4 hold CFLY across COUT in the stop in which S1 leaks into VOUT, where VOUT rose 2.1 mV/us.
+     - high, a row fails
+     - The limit is taken on COUT and CFLY together, the capacitance that a stopped VOUT has, and the rise into COUT alone is printed as a stretch row.
+     - ``detector_fire``: 60.2 mV at worst at fs_hot and VBB 1.1 V over 16 samples, against 100 mV. ``detector_fire_cout`` prints 148 mV to 173 mV at fs_hot.
+   * - D5
+     - The VBB current reached 2.07 nA with seed 53 at fs 85 C and 1.1 V, against 2 nA.
+     - medium, a row fails
+     - The L 6 um charging devices.
+     - ``detector_supply`` and ``detector_supply_1mhz``: 1.006 nA and 0.957 nA at worst over 16 samples at fs_hot.
+   * - D6
+     - With any sink that waits for the clock to stop, ``stopped_output`` cannot hold: the stop's first instants stand above VBB/2 (1.034 at fs_hot on the schematic).
+     - medium
+     - The row is recorded as out of reach after three attempts.
+     - doc/converter_2to1.rst, Stopping the clock. ``stopped_decay``, ``stopped_restart`` and ``stopped_plates`` hold.
+   * - D7
+     - The plan's deck used L 0.5 um resets, and its tt and ss -40 C fire times came from ngspice's 1 pS default gmin.
+     - low
+     - The detector bench and the detector study decks lower gmin below the leakage.
+     - benches/detector.sp and studies/detector_timer.sp.
+   * - D8
+     - A clock runt of 2 ns or more (5 ns at ss -40 C) passes the generator and resets a charged timer, so the sinks are off for another delay.
+     - low
+     - None. A runt is a clock edge for the detector.
+     - Not covered by a test.
+
+The reviewer found sound: a release 2.5 ns to 9.2 ns after the CLK edge through the real generator (29 ns at ss -40 C and VBB 1.0 V), timers under 0.034 V at 1 MHz, no fire and at most 0.14 nA at tt, ss -40 C and sf 85 C, a sink switch drop of 0.55 mV at 66 nA and at most 0.042 nA of leakage, and the held state of a long stop at 0.03 V or less at every corner. It found the no-load current at fs 85 C and 1.1 V falling from 66.9 nA to 35.8 nA and the efficiency at 200 nA rising from 59.4 % to 74.6 % on the schematic.
+
+Rows 17, 18 and 20 of the shared review are covered here as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 47 47
+
+   * - Row
+     - Finding
+     - Covered by
+   * - 17
+     - ``stopped_output`` counts the stop's first instant, above VBB/2 by part of the no-load ripple.
+     - The row keeps its limit and is recorded as out of reach with three attempts in signoff/converter_2to1.toml, its best figure 1.0075 in signoff/pending (doc/converter_2to1.rst, Stopping the clock). ``stopped_decay`` and ``stopped_restart`` carry its intent.
+   * - 18
+     - A stopped node that only off switches touch charges up, and the stopped bench printed only VOUT, the VBB current and VBOOST.
+     - The stopped bench prints the highest TOP and BOT after each restart (``stopped_plates``, 1.314 V at worst) and solves the held operating points (``stopped_held``, 0.0012 of VBB/2 at worst), in the 2:1's sign-off at commit 29074b0. The 3:2 takes the same rows for its four plates.
+   * - 20
+     - Sinks that draw all the time cost the 3:2 its efficiency and no-load rows at fs_hot.
+     - The 2:1's sinks are switched by the clock-loss detector: ``efficiency_extreme`` 55.16 % at fs_hot (47.25 % before) and ``iin_unloaded`` 76.7 nA (105.0 nA before), and the detector's rows in the leaf sign-off.

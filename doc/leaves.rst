@@ -152,6 +152,129 @@ Stopped-clock sink
 
 replica_ring holds two switch_p fingers with their gate, source and n-well on VOUT and their drain on VSS, in an n-tap ring on VOUT. Placed on a converter's output, it sinks the leakage of S1 while the clock is stopped in phase 2, so that VOUT falls instead of rising towards VBB. Its ports are VOUT and VSS. At fs_hot it draws 32 nA from VOUT at half of VBB.
 
+Clock-loss detector
+-------------------
+
+detector_n and detector_p raise STOP once the non-overlap generator's phases have stopped, so that a converter connects its stopped-clock sinks only while its clock is stopped. Two timers, TA and TB, are each charged from VBB by an off pfet_01v8_lvt of W 0.42 um, L 6 um (gate, source and n-well on VBB), the device of S1 in a tenth of its width and six times its length, into a pfet_01v8 MOS capacitor of W 1 um, L 2 um. A stack of two nfet_01v8 resets TA to VSS while P1 is high, and another resets TB while P2 is high. A NOR of TA and TB drives RUN, an inverter drives STOP, and STOP turns on the sink switch, an nfet_01v8 from SINK to VSS. The logic and reset devices are W 0.42 um, L 0.25 um. The n half holds the resets, the NOR's pull-downs, the inverter and the sink switch in eight columns. The p half holds the NOR's pull-ups and the inverter's pull-up, with the timers' long devices in a second tier above them. Its right-hand part and the n half's last columns carry no metal2, because the 2:1 converter runs the MIM array's columns over them. The test cell detector_ring takes 201 um\ :sup:`2`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port of detector_ring
+     - Direction
+     - Function
+   * - P1, P2
+     - input
+     - the generator's phases, 0 V to VBB
+   * - STOP
+     - output
+     - high while the clock is stopped
+   * - SINK
+     - output
+     - drain of the sink switch, for the stopped-clock sinks
+   * - VBB
+     - supply
+     - charges the timers, and ties the n-tap ring
+   * - VSS
+     - ground
+     - ties the p-tap ring, and is the sink switch's source
+
+While the clock runs, each timer is reset once a period and rises only by its leakage over half a period, about 0.11 V at fs_hot and 100 kHz against a trip of 0.58 V. When the clock stops high, P1 holds TA at VSS and TB charges until it passes the NOR's trip, and when it stops low TA charges instead. STOP falls again at the first phase after a restart, after the dead time and three gate delays. The MOS capacitors lift TA and TB with VBB at power-up, so STOP is high until both phases have come once.
+
+The fire time follows S1's leakage, which is largest at the hot corners with fast pfets. ``studies/run.sh detector_timer.sp CORNER TEMP`` prints the NOR's trip and the leakages that set it, at VBB 1.1 V with the drain at half of the trip:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip
+     - Charging leakage
+     - Reset leakage
+   * - tt
+     - 0.466 V
+     - 0.35 pA
+     - 0.05 pA
+   * - ss_cold
+     - 0.460 V
+     - 0.010 pA
+     - 0.010 pA
+   * - ff_hot
+     - 0.479 V
+     - 125 pA
+     - 2.4 pA
+   * - sf_hot
+     - 0.400 V
+     - 0.41 pA
+     - 6.3 pA
+   * - fs_hot
+     - 0.581 V
+     - 381 pA
+     - 0.21 pA
+
+At ss_cold the stacked reset leaks as much as the charging device, and at sf_hot 15 times as much, so the detector never fires there. At sf_hot and ss_cold a stopped VOUT falls without the sinks, because the n switches out-leak S1. The stack matters at ss 50 C to 85 C, where a single reset device held the timer below its trip while S1 still lifted a stopped VOUT, and with the stack the timer reaches 0.82 V to 1.06 V there at its operating point.
+
+benches/detector.sp drives P1 and P2 from ideal sources with a 20 ns dead time. The clock runs six periods at 100 kHz and twenty at 1 MHz, stops high for 30 ms, runs five periods at 1 MHz, stops low for 30 ms and runs five more. Two switch_p_ring cells held off give S1's leakage into VOUT at VBB/2, and ``rise_mv`` is the rise that it would give VOUT over the longer fire time, into COUT and CFLY (90 mim_units of 215.4 fF). In a stop with CLK low, the only stop in which S1 leaks into VOUT, S3 and S4 hold CFLY across COUT. ``rise_cout_mv`` gives the rise into COUT alone. The bench lowers gmin to 1e-18 S, because ngspice's default 1 pS on every junction would charge the timers at tt and ss_cold on its own.
+
+The table gives the nominal runs of ``taskset -c 0,1 signoff run signoff/leaves.toml`` at commit 9f6c570 (VBB 1.0 V), and ``signoff sim signoff/leaves.toml detector --samples 0 --at vdd=1.1`` at the same commit for VBB 1.1 V. A dash marks a 30 ms stop in which the detector did not fire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VBB
+     - Fire, stop high / low
+     - Release
+     - VBB current, 100 kHz / 1 MHz
+     - rise_mv / rise_cout_mv
+   * - tt
+     - 1.0 V
+     - 21.8 ms / 21.9 ms
+     - 26.0 ns
+     - about 0 nA
+     - 45.7 mV / 171 mV
+   * - ss_cold
+     - 1.0 V
+     - ``-``
+     - ``-``
+     - about 0 nA
+     - ``-``
+   * - ff_hot
+     - 1.0 V
+     - 61.9 us / 62.0 us
+     - 23.2 ns
+     - 0.29 nA / 0.27 nA
+     - 31.1 mV / 117 mV
+   * - ff_hot
+     - 1.1 V
+     - 72.0 us / 72.2 us
+     - 22.4 ns
+     - 0.30 nA / 0.26 nA
+     - 37.1 mV / 139 mV
+   * - sf_hot
+     - 1.0 V
+     - ``-``
+     - ``-``
+     - 0.03 nA / 0.00 nA
+     - ``-``
+   * - fs_hot
+     - 1.0 V
+     - 23.6 us / 23.9 us
+     - 24.0 ns
+     - 0.86 nA / 0.83 nA
+     - 39.5 mV / 148 mV
+   * - fs_hot
+     - 1.1 V
+     - 27.0 us / 27.3 us
+     - 22.8 ns
+     - 0.87 nA / 0.83 nA
+     - 46.2 mV / 173 mV
+
+The release is timed from the phase edge that ends the stop, so it holds the bench's 20 ns dead time. At tt and ss_cold the detector's leakage is under 1 pA, and the ideal phases' edges return a few hundredths of a femtocoulomb to VBB each period, so the current reads a few pA below zero.
+
+The detector's rows in signoff/leaves.toml are met in the run named above. ``detector_quiet`` holds STOP under 0.1 V while the clock runs, at every corner, VBB 1.0 V and 1.1 V and 16 samples, and reads 0.24 mV at worst. ``detector_fire`` holds ``rise_mv`` to 100 mV at fs_hot and ff_hot with VBB 1.1 V over 16 samples, and reads 60.2 mV at worst (fs_hot, sample 3). ``detector_release`` holds the release to 500 ns, half a period at 1 MHz, at ff_hot and fs_hot, the corners where it fires within the stop, and reads 24.0 ns. ``detector_supply`` and ``detector_supply_1mhz`` hold the VBB current to 2 nA at every corner over 16 samples, and read 1.006 nA and 0.957 nA at worst (fs_hot, sample 6). Against COUT alone the delay would lift VOUT by 148 mV to 173 mV at fs_hot, which the stretch row ``detector_fire_cout`` prints.
+
+tests/hand.test compares each kind of figure with a hand figure at fs_hot and VBB 1.1 V: the fire time with the timer node's gate capacitance (18.06 fF, Cox times the capacitor's and the NOR's input gates' areas) times the trip over the charging leakage (27.54 us against 27.34 us, within 25 %), the current with twice the charging leakage (0.778 nA against 0.869 nA, within 15 %), S1's leakage with the switch_p bench (within 10 %), ``rise_mv`` with the hand product (47.2 mV against 46.2 mV, within 10 %), the release with the dead time plus three gate delays, and the quiet figure with the timer's hand peak. The kit's MOS capacitor holds less than Cox times its area over the ramp, and the extracted wiring adds about 6 fF to each node, so the fire-time agreement is partly a cancellation.
+
 Current mirrors and differential pairs
 --------------------------------------
 
@@ -261,7 +384,7 @@ A view fails when it does not hold exactly two devices, when a row begins or end
 Figures at every corner
 -----------------------
 
-The table below is generated from the values that ``signoff run signoff/leaves.toml`` wrote at commit a5b0eb6, with ``tclsh doc/spec_table.tcl build/signoff/leaves/spec/values.csv doc/leaves_figures.rst "signoff run signoff/leaves.toml" signoff/leaves.limits.toml signoff/leaves.toml``. The first four rows are locked rows of the leaf specification, and so are the twelve mirror and pair rows after them. The others are stretch rows, most without limits, and ``switch_n_drive_ratio`` misses its stretch limit of a quarter (see the design review). The conditions of every row are given in its ``about`` text in signoff/leaves.toml.
+The table below is generated from the values that ``taskset -c 0,1 signoff run signoff/leaves.toml`` wrote at commit 9f6c570, with ``tclsh doc/spec_table.tcl build/signoff/leaves/spec/values.csv doc/leaves_figures.rst "signoff run signoff/leaves.toml" signoff/leaves.limits.toml signoff/leaves.toml``. The first four rows are locked rows of the leaf specification, and so are the twelve mirror and pair rows after them. The detector's rows are the project's own. The others are stretch rows, most without limits, and ``switch_n_drive_ratio`` misses its stretch limit of a quarter (see the design review). The conditions of every row are given in its ``about`` text in signoff/leaves.toml.
 
 .. include:: leaves_figures.rst
 

@@ -727,10 +727,9 @@ namespace eval handtest {
     } -returnCodes error -match glob -result {hand: ngspice reported an error: meas dc trip_v*}
 
     # Clock-loss detector against hand figures, at fs_hot and VBB 1.1 V
-    # The kit's MOS capacitor leaves inversion before TA reaches the trip, and
-    # over that ramp it holds about 9 fF where Cox W L gives 16 fF. The
-    # extracted wiring on the timer node adds about 6 fF, so the two nearly
-    # cancel on the layout, and the schematic reads a third under the hand figure.
+    # The kit's MOS capacitor holds less than Cox W L over the timer's ramp, and
+    # the extracted wiring on the timer node adds about 6 fF, so the two partly
+    # cancel on the layout.
     test hand-detector-fire-1 {fire_us lies within 25 % of C V / I from the timer's gates, the trip voltage and the charging leakage} -body {
         set charging [once handtest::timer_study]
         set capacitance [timer]
