@@ -64,7 +64,7 @@ The transient uses a step and maximum step of an eightieth of a period (125 ns),
 
 ## Results
 
-The figures below come from the block at commit 6458670 with this bench. The samples-0 runs were made one corner at a time, on the schematic and on the extracted layout, with these commands and the same with `--corner ff_hot`:
+The figures below come from the block at commit 6458670 with this bench, before its sinks were switched by the clock-loss detector. The block with switched sinks gives its stopped figures in the converter datasheet (doc/converter_2to1.rst, Stopping the clock), from its sign-off at commit 29074b0. The samples-0 runs were made one corner at a time, on the schematic and on the extracted layout, with these commands and the same with `--corner ff_hot`:
 
     signoff sim signoff/converter_2to1.toml stopped --corner fs_hot --at vdd=1.1 --samples 0 --schematic
     signoff sim signoff/converter_2to1.toml stopped --corner fs_hot --at vdd=1.1 --samples 0
