@@ -46,7 +46,7 @@ A figure that is missing or garbled fails its case, and so does any ngspice erro
 
 .. include:: crossings_figures.rst
 
-Every crossing passes. VBOOST stays at or below 1.65 V in every case, with its highest value, 1.5580 V, in the unloaded run at fs 85 C and 1.1 V. The efficiency margin is smallest at fs 85 C and 1.1 V, with 46.49 % against 45 %. The unloaded VBB current at fs 85 C and 1.1 V is 108.9 nA. Both runs with the MIM capacitors at their high corner pass, with ratios of 0.9757 at ss -40 C and 0.9756 at ff 85 C.
+The table was made at commit 77695e1, on the first layout, and every crossing in it passes. VBOOST stays at or below 1.65 V in every case, with its highest value, 1.5580 V, in the unloaded run at fs 85 C and 1.1 V. Measured on that block, before the clock-loss detector, the efficiency margin is smallest at fs 85 C and 1.1 V, with 46.49 % against 45 %, and the unloaded VBB current there is 108.9 nA. Both runs with the MIM capacitors at their high corner pass, with ratios of 0.9757 at ss -40 C and 0.9756 at ff 85 C.
 
 Start-up at ss, -40 C and VBB 0.9 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -55,7 +55,7 @@ The first run of the study, at commit c1f34d4, found that the block never starte
 
 The waveforms of that run, read with ``tclsh studies/crossings/run.tcl --waves ss_cold_0v9``, showed the cause. S2 and S3 pass VOUT, so their gates are driven from VBOOST through the level shifters, and at a cold start only the booster lifts VBOOST. Its n pair refills the low flying node from VOUT, and at that commit VBOOST's hold capacitor stood on VSS, so the charge that lifted VBOOST came out of VOUT and pulled it below ground, to about -0.12 V. At 0.9 V VBOOST then peaked at 0.728 V, the level shifters' latch nodes reached only 0.60 V, and the gates of S2 and S3 never rose above 0.21 V. The block stayed in that state while the clock path kept running.
 
-The hold capacitor now stands between VBOOST and VOUT (blocks/converter_2to1/converter_2to1.spice), so the charge that lifts VBOOST against VOUT returns to VOUT through the same capacitor. With that change the case passes, with VOUT at 0.4268 V (0.9484 of VBB/2) and VBOOST at 1.2175 V, and the rest of the table is unchanged to within a few millivolts. The case is kept as the row ``vout_loaded_low_supply`` of signoff/converter_2to1.toml, which runs the loaded bench at ss_cold with VBB 0.9 V in every sign-off and asks for at least 0.414 V.
+The hold capacitor now stands between VBOOST and VOUT (blocks/converter_2to1/converter_2to1.spice), so the charge that lifts VBOOST against VOUT returns to VOUT through the same capacitor. With that change the case passes in the table above, with VOUT at 0.4268 V (0.9484 of VBB/2) and VBOOST at 1.2175 V, and the rest of the table is unchanged to within a few millivolts. The case is kept as the row ``vout_loaded_low_supply`` of signoff/converter_2to1.toml, which runs the loaded bench at ss_cold with VBB 0.9 V in every sign-off and asks for at least 0.414 V.
 
 The first run after that change, at commit 80aae63, also lost the fs 85 C, 1.1 V case to the loaded bench's dead-time measure, which started its search exactly at the clock edge and missed a phase that fell within the first time step. The searches now start a quarter period before their edges.
 

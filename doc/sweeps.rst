@@ -1,14 +1,14 @@
 Converter sweeps
 ================
 
-The 2:1 converter (converter_2to1) is signed off at a few operating points. The sweeps on this page show how the extracted block behaves between and beyond them: VOUT and efficiency against load at the nominal clock and at ten times it, the output resistance against clock beside the hand model, and the start-up at the two extreme corners. Every figure comes from Magic's extraction of build/gds/converter_2to1.gds with wiring capacitance, at VBB 1.0 V. The sweeps run outside CI and sign nothing off.
+The 2:1 converter (converter_2to1) is signed off at a few operating points. The sweeps on this page show how the extracted block behaves between and beyond them: VOUT and efficiency against load at the nominal clock and at ten times it, the output resistance against clock beside the hand model, and the start-up at the two extreme corners. Every figure comes from Magic's extraction of build/gds/converter_2to1.gds with wiring capacitance, at VBB 1.0 V, of the first layout at commit 0735087, before the clock-loss detector. The figures of the block as it stands are in the specification table of doc/converter_2to1.rst. The sweeps run outside CI and sign nothing off.
 
 Testbenches
 -----------
 
 The sweeps reuse the form of the sign-off benches. A run at 200 kHz or below starts cold at its own clock, as benches/converter_loaded.sp does. VBB ramps up over 2 us, CLK starts at 2 us, the load is ramped in over periods 5 to 15, and means are taken over periods 40 to 50. A run above 200 kHz starts at 100 kHz for five periods and then raises the clock, as benches/converter_heavy.sp does, because a block started cold at the raised clock never lifts VBOOST at ss_cold. It ramps the load in over raised periods 5 to 15 and takes means over raised periods 40 to 60. Efficiency is the output power over the mean VBB power plus the mean power of the CLK source.
 
-The tt run at 100 kHz and 200 nA is the loaded bench's point. It gives VOUT 0.4872 V and 61.52 % efficiency, against 0.4872 V and 61.50 % from ``signoff run signoff/converter_2to1.toml`` at commit f764438, whose design is the same.
+The tt run at 100 kHz and 200 nA is the loaded bench's point. Measured on the block before the clock-loss detector, it gives VOUT 0.4872 V and 61.52 % efficiency, against 0.4872 V and 61.50 % from ``signoff run signoff/converter_2to1.toml`` at commit f764438, whose design is the same.
 
 Load
 ----
@@ -30,7 +30,7 @@ The load at which VOUT falls to the 0.46 V limit is interpolated linearly betwee
      - 4.00 uA
      - 0.4600 V at 4 uA, 0.4501 V at 5 uA
 
-Both rated points are inside these loads. At 100 kHz and 200 nA VOUT is 0.4872 V, and at 1 MHz and 2 uA it is 0.4797 V with 60.7 % efficiency. With no load the block draws 58.1 nA from VBB at 100 kHz and 577 nA at 1 MHz. This current scales with the clock, so at light loads the faster clock costs efficiency (14.5 % at 1 MHz and 200 nA, against 61.5 % at 100 kHz).
+Both rated points are inside these loads. At 100 kHz and 200 nA VOUT is 0.4872 V, and at 1 MHz and 2 uA it is 0.4797 V with 60.7 % efficiency. With no load the block before the clock-loss detector drew 58.1 nA from VBB at 100 kHz and 577 nA at 1 MHz. This current scales with the clock, so at light loads the faster clock costs efficiency (14.5 % at 1 MHz and 200 nA, against 61.5 % at 100 kHz).
 
 Clock
 -----
@@ -155,7 +155,7 @@ Layout
 
 .. image:: plots/converter_2to1_layout.png
 
-The picture is KLayout's view of build/gds/converter_2to1.gds with the kit's layer colours and without labels. The bounding box is 92.4 um by 251.6 um. The MIM array fills the upper part, the clock path sits in the row below it, and the power stage and the booster pair sit in the lowest row.
+The picture is KLayout's view of build/gds/converter_2to1.gds with the kit's layer colours and without labels. Unlike the sweeps, it shows the block as it stands, with the clock-loss detector (commit bb4ee4b). The bounding box is 92.4 um by 258.8 um. The MIM array fills the upper part. Below it, the clock path, the booster's pairs and the clock-loss detector sit in one row, and the power switches in the lowest row (doc/converter_2to1.rst, Layout).
 
 Making the files
 ----------------
@@ -179,7 +179,7 @@ Run every command from the project's root. You need ngspice, KLayout, Magic, ``s
      - 0735087
    * - doc/plots/converter_2to1_layout.png
      - ``klayout -zz -r doc/plots/layout.py``
-     - 0735087, with this page's edits not yet committed
+     - bb4ee4b
 
 doc/sweeps.tcl extracts the block with ``signoff extract signoff/converter_2to1.toml converter_2to1`` and then runs 33 ngspice decks, at most two at a time and each on one thread. It takes 10 to 15 minutes on a shared machine. You can give ``load``, ``frequency`` or ``startup`` to run one sweep only. Every deck and its log stay in build/sweeps/. Each table begins with a comment line that names its generator and the commit it ran at, and the commit is marked ``-dirty`` when the work tree differed from it. doc/plots/plot.tcl refuses tables from more than one commit, and writes both commits into each plot's title.
 
