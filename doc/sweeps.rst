@@ -1,7 +1,7 @@
 Converter sweeps
 ================
 
-The 2:1 converter (converter_2to1) is signed off at a few operating points. The sweeps on this page show how the extracted block behaves between and beyond them: VOUT and efficiency against load at the nominal clock and at ten times it, the output resistance against clock beside the hand model, and the start-up at the two extreme corners. Every figure comes from Magic's extraction of build/gds/converter_2to1.gds with wiring capacitance, at VBB 1.0 V, of the first layout at commit 0735087, before the clock-loss detector. The figures of the block as it stands are in the specification table of doc/converter_2to1.rst. The sweeps run outside CI and sign nothing off.
+The 2:1 converter (converter_2to1) is signed off at a few operating points. The sweeps on this page show how the extracted block behaves between and beyond them: VOUT and efficiency against load at the nominal clock and at ten times it, the output resistance against clock beside the hand model, and the start-up at the two extreme corners. Every figure comes from Magic's extraction of build/gds/converter_2to1.gds with wiring capacitance, at VBB 1.0 V, of the first layout at commit 0735087, before the clock-loss detector. The figures of the block as it stands are in 2:1 converter, section Specification. The sweeps run outside CI and sign nothing off.
 
 Testbenches
 -----------
@@ -155,7 +155,7 @@ Layout
 
 .. image:: plots/converter_2to1_layout.png
 
-The picture is KLayout's view of build/gds/converter_2to1.gds with the kit's layer colours and without labels. Unlike the sweeps, it shows the block as it stands, with the clock-loss detector (commit bb4ee4b). The bounding box is 92.4 um by 258.8 um. The MIM array fills the upper part. Below it, the clock path, the booster's pairs and the clock-loss detector sit in one row, and the power switches in the lowest row (doc/converter_2to1.rst, Layout).
+The picture is KLayout's view of build/gds/converter_2to1.gds with the kit's layer colours and without labels. Unlike the sweeps, it shows the block as it stands, with the clock-loss detector (commit bb4ee4b). Its size and floorplan are given in 2:1 converter, section Layout.
 
 Making the files
 ----------------
