@@ -276,7 +276,7 @@ The VBB current during a stop is at most 47.3 nA at fs_hot and ff_hot with VBB 1
 
 ``stopped_output`` compares the highest VOUT of a stop with VBB/2. That highest VOUT comes in the stop's first microseconds. At the first missed edge VOUT is still at the running output's phase-2 level, about half of the no-load ripple above the running mean, and the mean sits close to VBB/2. In a stop with CLK low, S1 then lifts VOUT until the detector connects the sinks, 27 us later at fs_hot. The row reads 1.060 to 1.105 over the 16 samples in the run named under Specification, 1.105 at worst at fs_hot (sample 5).
 
-Three attempts bound the row, and it is recorded in signoff/converter_2to1.toml as out of reach, with its best figure in signoff/pending:
+Three attempts bound the row, and it is recorded in signoff/converter_2to1.toml as out of reach, with a record of each attempt in doc/attempts/ and its best figure in signoff/pending:
 
 .. list-table::
    :header-rows: 1
